@@ -1,0 +1,39 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from .benches import BENCHES
+from .errors import MeasurementError
+
+
+def main(argv=None, environ=None):
+    argv = sys.argv[1:] if argv is None else argv
+    environ = os.environ if environ is None else environ
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m hodrel_meas {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+
+    try:
+        folder = environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("SIGNOFF_DIR is not set")
+        if not Path(folder).is_dir():
+            raise MeasurementError(f"SIGNOFF_DIR={folder} is not a folder")
+        figures = BENCHES[bench](Path(folder), environ)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} came out as {value}")
+    except MeasurementError as error:
+        print(f"hodrel_meas {bench}: {error}", file=sys.stderr)
+        return 1
+
+    # print only once every figure is known, so a failed bench prints none
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

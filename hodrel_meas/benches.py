@@ -1,0 +1,167 @@
+import math
+import os
+
+import numpy as np
+
+from .errors import MeasurementError
+from .loops import dc_gain_db, phase_margin
+from .noise import folding_factor, loglog_interp
+from .plateaus import find_plateaus, fit_line, measuring_window, plateau_means
+from .waveform import FCH, chopped_mean, peak_to_peak, tail_mean, tone
+from .wrdata import read_table, read_values
+
+PERIODS = 16
+SETTLE = 0.35e-3
+PSRR_TONE = 2e3
+RAIL_SHARE = 0.05
+
+
+def environment_float(environ, name):
+    text = environ.get(name)
+    if text is None:
+        raise MeasurementError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{name}={text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{name}={text!r} is not a positive number")
+    return value
+
+
+def check_gates(path, vdd, share=RAIL_SHARE):
+    for name, value in read_values(path):
+        if min(abs(value), abs(value - vdd)) > share * vdd:
+            raise MeasurementError(
+                f"a chopper gate is not at a rail: {name} = {value:.4g} V with VDD = {vdd:.4g} V ({path})")
+
+
+def step_gain(path, periods=PERIODS, settle=SETTLE):
+    table = read_table(path, "time", ["vin", "vout"])
+    _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, settle)
+    return fit_line(levels, outputs)[0]
+
+
+# benches
+
+def step(folder, environ):
+    gain = step_gain(folder / "step_rs75k.dat")
+    gain0 = step_gain(folder / "step_rs0.dat")
+    return {"gain": gain, "gain0": gain0, "gain_loss_pct": 100 * (gain0 - gain) / gain0}
+
+
+def idle(folder, environ, periods=PERIODS, settle=SETTLE):
+    table = read_table(folder / "idle.dat", "time", ["vin", "vout", "vo1", "idd"])
+    time = table.scale
+    plateaus, levels, (outputs,) = plateau_means(time, table["vin"], [table["vout"]], periods, settle)
+
+    # the first plateau must be the zero input, the second gives the gain
+    if abs(levels[0]) > 0.01 * abs(levels[1] - levels[0]):
+        raise MeasurementError(f"the first plateau is at {levels[0]:.4g} V, not at zero input")
+    gain = (outputs[1] - outputs[0]) / (levels[1] - levels[0])
+
+    start, stop = measuring_window(plateaus[0], periods, settle)
+    idd = chopped_mean(time, table["idd"], stop, periods)
+    if idd <= 0:
+        raise MeasurementError(f"mean supply current is {idd:.4g} A, not positive")
+    return {
+        "offset_uv": outputs[0] / gain * 1e6,
+        "idd_ua": idd * 1e6,
+        "ripple_mv": peak_to_peak(time, table["vo1"], start, stop) * 1e3,
+    }
+
+
+def linearity(folder, environ, periods=PERIODS, settle=SETTLE):
+    table = read_table(folder / "linearity.dat", "time", ["vin", "vout"])
+    _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, settle,
+                                          min_plateaus=3)
+    slope, intercept = fit_line(levels, outputs, min_levels=3)
+    residual = outputs - (slope * levels + intercept)
+    full_scale = abs(slope * np.ptp(levels))
+    return {"nl_pct": 100 * np.max(np.abs(residual)) / full_scale, "lin_gain": slope}
+
+
+def psrr(folder, environ):
+    supply = read_table(folder / "psrr_tone.dat", "time", ["vout"])
+    signal = read_table(folder / "psrr_gain.dat", "time", ["vin", "vout"])
+    vin = abs(tone(signal.scale, signal["vin"], PSRR_TONE))
+    if vin < 1e-12:
+        raise MeasurementError("psrr_gain.dat carries no 2 kHz input tone, so the gain at 2 kHz is undefined")
+    gain = abs(tone(signal.scale, signal["vout"], PSRR_TONE)) / vin
+    output = abs(tone(supply.scale, supply["vout"], PSRR_TONE))
+    return {"tone_uv": output / gain * 1e6, "gain_2k": gain}
+
+
+def noise(folder, environ):
+    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
+    table = read_table(folder / "noise.dat", "frequency", ["inoise"])
+    frequency, psd = table.scale, table["inoise"] ** 2
+    en_fch = math.sqrt(loglog_interp(frequency, psd, FCH))
+    fold = folding_factor(frequency, psd)
+    return {"en_nv": fold * en_fch * 1e9, "en_fch_nv": en_fch * 1e9, "fold": fold}
+
+
+def loop_gain(path):
+    table = read_table(path, "frequency", ["lr", "li"])
+    return table.scale, table["lr"] + 1j * table["li"]
+
+
+def loops(folder, environ):
+    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
+    buffers = [phase_margin(*loop_gain(folder / name)) for name in ("loops_buf_cm.dat", "loops_buf_dm.dat")]
+    main_frequency, main_loop = loop_gain(folder / "loops_main.dat")
+
+    fcm_files = sorted(folder.glob("loops_fcm*.dat"))
+    if not fcm_files:
+        raise MeasurementError(f"{folder}: no loops_fcm*.dat file")
+    return {
+        "buf_pm_deg": min(buffers),
+        "main_pm_deg": phase_margin(main_frequency, main_loop),
+        "main_dc_db": dc_gain_db(main_loop),
+        "cmfb_pm_deg": phase_margin(*loop_gain(folder / "loops_cmfb.dat")),
+        "fcm_pm_deg": min(phase_margin(*loop_gain(path)) for path in fcm_files),
+    }
+
+
+def input_capacitance(path, at=FCH, max_ratio=1.3):
+    table = read_table(path, "frequency", ["yr", "yi"])
+    nearest = int(np.argmin(np.abs(np.log(table.scale / at))))
+    frequency = table.scale[nearest]
+    if max(frequency / at, at / frequency) > max_ratio:
+        raise MeasurementError(f"{path}: the frequency nearest {at:.6g} Hz is {frequency:.6g} Hz")
+    capacitance = table["yi"][nearest] / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise MeasurementError(
+            f"{path}: input capacitance {capacitance:.4g} F is not positive (check the admittance sign)")
+    return capacitance
+
+
+def boost(folder, environ):
+    gain_on = step_gain(folder / "boost_on.dat")
+    gain_off = step_gain(folder / "boost_off.dat")
+    return {
+        "loop_gain": 1 - gain_off / gain_on,
+        "cp_pf": input_capacitance(folder / "cp.dat") * 1e12,
+        "gain_on": gain_on,
+        "gain_off": gain_off,
+    }
+
+
+def startup(folder, environ):
+    currents = []
+    for name in ("startup_fast.dat", "startup_slow.dat"):
+        table = read_table(folder / name, "time", ["current"])
+        currents.append(tail_mean(table.scale, table["current"]))
+    return {"iref_ua": min(currents) * 1e6}
+
+
+BENCHES = {
+    "step": step,
+    "idle": idle,
+    "linearity": linearity,
+    "psrr": psrr,
+    "noise": noise,
+    "loops": loops,
+    "boost": boost,
+    "startup": startup,
+}

@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A figure cannot be measured from the data that the deck wrote."""

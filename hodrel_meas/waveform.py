@@ -1,0 +1,68 @@
+import math
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from .errors import MeasurementError
+
+FCH = 80e3
+CHOP_PERIOD = 1 / FCH
+
+# fewer raw samples than this per chopper period cannot resolve the ripple
+SAMPLES_PER_CHOP_PERIOD = 4
+
+
+def window(time, values, start, stop, min_samples=2):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(
+            f"window {start:.6g} s to {stop:.6g} s is not inside the data ({time[0]:.6g} s to {time[-1]:.6g} s)")
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < min_samples:
+        raise MeasurementError(
+            f"only {np.count_nonzero(inside)} samples from {start:.6g} s to {stop:.6g} s, "
+            f"at least {min_samples} are needed")
+    edges = np.interp([start, stop], time, values)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate((edges[:1], values[inside], edges[1:])))
+
+
+def window_mean(time, values, start, stop, min_samples=2):
+    t, v = window(time, values, start, stop, min_samples)
+    return trapezoid(v, t) / (stop - start)
+
+
+def chopped_window(stop, periods):
+    if periods < 1 or int(periods) != periods:
+        raise MeasurementError(f"{periods} is not a whole number of chopper periods")
+    return stop - periods * CHOP_PERIOD, stop
+
+
+def chopped_mean(time, values, stop, periods=16):
+    start, stop = chopped_window(stop, periods)
+    return window_mean(time, values, start, stop, SAMPLES_PER_CHOP_PERIOD * periods)
+
+
+def peak_to_peak(time, values, start, stop, min_samples=2):
+    _, v = window(time, values, start, stop, min_samples)
+    return np.ptp(v)
+
+
+def tail_mean(time, values, share=0.1, min_samples=3):
+    start = time[-1] - share * (time[-1] - time[0])
+    return window_mean(time, values, start, time[-1], min_samples)
+
+
+def tone(time, values, frequency, settle=0.5e-3, points_per_period=4000):
+    """Complex peak amplitude at frequency over the last whole periods after settle."""
+    period = 1 / frequency
+    count = math.floor((time[-1] - time[0] - settle) / period + 1e-9)
+    if count < 1:
+        raise MeasurementError(
+            f"{time[-1] - time[0]:.6g} s of data hold no whole {frequency:.6g} Hz period after {settle:.6g} s")
+    start = time[-1] - count * period
+    window(time, values, start, time[-1], SAMPLES_PER_CHOP_PERIOD * count * period / CHOP_PERIOD)
+
+    # ngspice steps are not uniform, so resample before the single-bin DFT
+    offsets = np.arange(count * points_per_period) * (period / points_per_period)
+    samples = np.interp(start + offsets, time, values)
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * offsets))

@@ -1,0 +1,251 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {input chopper X1: minimal switches, their junctions load the inputs} -100 -1160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MX1A W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1030 0 1 {name=l1 lab=INP}
+C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=P1}
+C {lab_pin.sym} 20 -970 0 1 {name=l3 lab=XP}
+C {lab_pin.sym} 20 -1000 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MX1B W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -1030 0 1 {name=l5 lab=INP}
+C {lab_pin.sym} 180 -1000 0 0 {name=l6 lab=P1B}
+C {lab_pin.sym} 220 -970 0 1 {name=l7 lab=XP}
+C {lab_pin.sym} 220 -1000 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -1000 0 0 {name=MX1C W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -1030 0 1 {name=l9 lab=INN}
+C {lab_pin.sym} 380 -1000 0 0 {name=l10 lab=P1}
+C {lab_pin.sym} 420 -970 0 1 {name=l11 lab=XN}
+C {lab_pin.sym} 420 -1000 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1000 0 0 {name=MX1D W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -1030 0 1 {name=l13 lab=INN}
+C {lab_pin.sym} 580 -1000 0 0 {name=l14 lab=P1B}
+C {lab_pin.sym} 620 -970 0 1 {name=l15 lab=XN}
+C {lab_pin.sym} 620 -1000 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -1000 0 0 {name=MX1E W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -1030 0 1 {name=l17 lab=INP}
+C {lab_pin.sym} 780 -1000 0 0 {name=l18 lab=P2}
+C {lab_pin.sym} 820 -970 0 1 {name=l19 lab=XN}
+C {lab_pin.sym} 820 -1000 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1000 0 0 {name=MX1F W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -1030 0 1 {name=l21 lab=INP}
+C {lab_pin.sym} 980 -1000 0 0 {name=l22 lab=P2B}
+C {lab_pin.sym} 1020 -970 0 1 {name=l23 lab=XN}
+C {lab_pin.sym} 1020 -1000 0 1 {name=l24 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=MX1G W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -1030 0 1 {name=l25 lab=INN}
+C {lab_pin.sym} 1180 -1000 0 0 {name=l26 lab=P2}
+C {lab_pin.sym} 1220 -970 0 1 {name=l27 lab=XP}
+C {lab_pin.sym} 1220 -1000 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1000 0 0 {name=MX1H W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -1030 0 1 {name=l29 lab=INN}
+C {lab_pin.sym} 1380 -1000 0 0 {name=l30 lab=P2B}
+C {lab_pin.sym} 1420 -970 0 1 {name=l31 lab=XP}
+C {lab_pin.sym} 1420 -1000 0 1 {name=l32 lab=VDD}
+T {bias: 2 uA in, 10 uA into the pmos diode} -100 -860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MNB W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -730 0 1 {name=l33 lab=IB}
+C {lab_pin.sym} -20 -700 0 0 {name=l34 lab=IB}
+C {lab_pin.sym} 20 -670 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 20 -700 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -700 0 0 {name=MNM W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -730 0 1 {name=l37 lab=PB}
+C {lab_pin.sym} 180 -700 0 0 {name=l38 lab=IB}
+C {lab_pin.sym} 220 -670 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 220 -700 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=MPD W=40 L=2 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -730 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 380 -700 0 0 {name=l42 lab=PB}
+C {lab_pin.sym} 420 -670 0 1 {name=l43 lab=PB}
+C {lab_pin.sym} 420 -700 0 1 {name=l44 lab=VDD}
+T {buffer tails 20 uA, wide for a small vdsat at ss_cold} 600 -860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MT1 W=80 L=2 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -730 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 580 -700 0 0 {name=l46 lab=PB}
+C {lab_pin.sym} 620 -670 0 1 {name=l47 lab=T1}
+C {lab_pin.sym} 620 -700 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -700 0 0 {name=MT2 W=80 L=2 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -730 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 780 -700 0 0 {name=l50 lab=PB}
+C {lab_pin.sym} 820 -670 0 1 {name=l51 lab=T2}
+C {lab_pin.sym} 820 -700 0 1 {name=l52 lab=VDD}
+T {follower tail 2*I0 = 40 uA at the centre of R1} 1000 -860 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=MFT W=160 L=2 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -730 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 980 -700 0 0 {name=l54 lab=PB}
+C {lab_pin.sym} 1020 -670 0 1 {name=l55 lab=RC}
+C {lab_pin.sym} 1020 -700 0 1 {name=l56 lab=VDD}
+T {buffer pairs: 200 um2 for offset and flicker, w/l 200 for weak inversion and headroom, wells on the tails} -100 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA1 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l57 lab=T1}
+C {lab_pin.sym} -20 -400 0 0 {name=l58 lab=XP}
+C {lab_pin.sym} 20 -370 0 1 {name=l59 lab=D1}
+C {lab_pin.sym} 20 -400 0 1 {name=l60 lab=T1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB1 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l61 lab=T1}
+C {lab_pin.sym} 180 -400 0 0 {name=l62 lab=FBP}
+C {lab_pin.sym} 220 -370 0 1 {name=l63 lab=BO1}
+C {lab_pin.sym} 220 -400 0 1 {name=l64 lab=T1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MA2 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l65 lab=T2}
+C {lab_pin.sym} 580 -400 0 0 {name=l66 lab=XN}
+C {lab_pin.sym} 620 -370 0 1 {name=l67 lab=D2}
+C {lab_pin.sym} 620 -400 0 1 {name=l68 lab=T2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MB2 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -430 0 1 {name=l69 lab=T2}
+C {lab_pin.sym} 780 -400 0 0 {name=l70 lab=FBN}
+C {lab_pin.sym} 820 -370 0 1 {name=l71 lab=BO2}
+C {lab_pin.sym} 820 -400 0 1 {name=l72 lab=T2}
+T {nmos loads 100 um2 for flicker, w/l 4 keeps vdsat near 0.12 V} -100 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l73 lab=D1}
+C {lab_pin.sym} -20 -100 0 0 {name=l74 lab=D1}
+C {lab_pin.sym} 20 -70 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 20 -100 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=ML1B W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 1 {name=l77 lab=BO1}
+C {lab_pin.sym} 180 -100 0 0 {name=l78 lab=D1}
+C {lab_pin.sym} 220 -70 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 220 -100 0 1 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=ML2A W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -130 0 1 {name=l81 lab=D2}
+C {lab_pin.sym} 580 -100 0 0 {name=l82 lab=D2}
+C {lab_pin.sym} 620 -70 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 620 -100 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=ML2B W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 1 {name=l85 lab=BO2}
+C {lab_pin.sym} 780 -100 0 0 {name=l86 lab=D2}
+C {lab_pin.sym} 820 -70 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 820 -100 0 1 {name=l88 lab=VSS}
+T {followers at I0 = 20 uA, each well on its own source, short and wide for headroom over the loads} -100 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MF1 W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l89 lab=SP}
+C {lab_pin.sym} -20 200 0 0 {name=l90 lab=BO1}
+C {lab_pin.sym} 20 230 0 1 {name=l91 lab=DP}
+C {lab_pin.sym} 20 200 0 1 {name=l92 lab=SP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MF2 W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l93 lab=SN}
+C {lab_pin.sym} 580 200 0 0 {name=l94 lab=BO2}
+C {lab_pin.sym} 620 230 0 1 {name=l95 lab=DN}
+C {lab_pin.sym} 620 200 0 1 {name=l96 lab=SN}
+T {R1 = 2 kohm: 8 strings of 4 units of 4 kohm, centre tap RC} 1000 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=R1A[7:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 170 0 1 {name=l97 lab=SP}
+C {lab_pin.sym} 1000 230 0 1 {name=l98 lab=RA[7:0]}
+C {lab_pin.sym} 980 200 0 0 {name=l99 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=R1B[7:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 170 0 1 {name=l100 lab=RA[7:0]}
+C {lab_pin.sym} 1200 230 0 1 {name=l101 lab=RC}
+C {lab_pin.sym} 1180 200 0 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R1C[7:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 170 0 1 {name=l103 lab=RC}
+C {lab_pin.sym} 1400 230 0 1 {name=l104 lab=RB[7:0]}
+C {lab_pin.sym} 1380 200 0 0 {name=l105 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1600 200 0 0 {name=R1D[7:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 170 0 1 {name=l106 lab=RB[7:0]}
+C {lab_pin.sym} 1600 230 0 1 {name=l107 lab=SN}
+C {lab_pin.sym} 1580 200 0 0 {name=l108 lab=VSS}
+T {boost: Cb of one 2x2 um mim unit, from the R2 tap with BST high, from the centre tap with BST low} -100 340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=CB1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 470 0 1 {name=l109 lab=XP}
+C {lab_pin.sym} 0 530 0 1 {name=l110 lab=BP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=CB2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 470 0 1 {name=l111 lab=XN}
+C {lab_pin.sym} 200 530 0 1 {name=l112 lab=BN}
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MS1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 470 0 1 {name=l113 lab=TP}
+C {lab_pin.sym} 380 500 0 0 {name=l114 lab=BSTB}
+C {lab_pin.sym} 420 530 0 1 {name=l115 lab=BP}
+C {lab_pin.sym} 420 500 0 1 {name=l116 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MS2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 1 {name=l117 lab=TP}
+C {lab_pin.sym} 580 500 0 0 {name=l118 lab=BST}
+C {lab_pin.sym} 620 530 0 1 {name=l119 lab=BP}
+C {lab_pin.sym} 620 500 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MS3 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l121 lab=TC}
+C {lab_pin.sym} 780 500 0 0 {name=l122 lab=BST}
+C {lab_pin.sym} 820 530 0 1 {name=l123 lab=BP}
+C {lab_pin.sym} 820 500 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MS4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 1 {name=l125 lab=TC}
+C {lab_pin.sym} 980 500 0 0 {name=l126 lab=BSTB}
+C {lab_pin.sym} 1020 530 0 1 {name=l127 lab=BP}
+C {lab_pin.sym} 1020 500 0 1 {name=l128 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MS5 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 670 0 1 {name=l129 lab=TN}
+C {lab_pin.sym} 380 700 0 0 {name=l130 lab=BSTB}
+C {lab_pin.sym} 420 730 0 1 {name=l131 lab=BN}
+C {lab_pin.sym} 420 700 0 1 {name=l132 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MS6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 670 0 1 {name=l133 lab=TN}
+C {lab_pin.sym} 580 700 0 0 {name=l134 lab=BST}
+C {lab_pin.sym} 620 730 0 1 {name=l135 lab=BN}
+C {lab_pin.sym} 620 700 0 1 {name=l136 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MS7 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l137 lab=TC}
+C {lab_pin.sym} 780 700 0 0 {name=l138 lab=BST}
+C {lab_pin.sym} 820 730 0 1 {name=l139 lab=BN}
+C {lab_pin.sym} 820 700 0 1 {name=l140 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=MS8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 670 0 1 {name=l141 lab=TC}
+C {lab_pin.sym} 980 700 0 0 {name=l142 lab=BSTB}
+C {lab_pin.sym} 1020 730 0 1 {name=l143 lab=BN}
+C {lab_pin.sym} 1020 700 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 1180 500 0 0 {name=l146 lab=BST}
+C {lab_pin.sym} 1220 530 0 1 {name=l147 lab=BSTB}
+C {lab_pin.sym} 1220 500 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MI2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l149 lab=BSTB}
+C {lab_pin.sym} 1180 600 0 0 {name=l150 lab=BST}
+C {lab_pin.sym} 1220 630 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 1220 600 0 1 {name=l152 lab=VSS}
+T {wire estimates} -100 840 0 0 0.3 0.3 {}
+C {capa.sym} 0 1000 0 0 {name=CWXP value=20f m=1}
+C {lab_pin.sym} 0 970 0 1 {name=l153 lab=XP}
+C {lab_pin.sym} 0 1030 0 1 {name=l154 lab=VSS}
+C {capa.sym} 200 1000 0 0 {name=CWXN value=20f m=1}
+C {lab_pin.sym} 200 970 0 1 {name=l155 lab=XN}
+C {lab_pin.sym} 200 1030 0 1 {name=l156 lab=VSS}
+C {capa.sym} 400 1000 0 0 {name=CWSP value=20f m=1}
+C {lab_pin.sym} 400 970 0 1 {name=l157 lab=SP}
+C {lab_pin.sym} 400 1030 0 1 {name=l158 lab=VSS}
+C {capa.sym} 600 1000 0 0 {name=CWSN value=20f m=1}
+C {lab_pin.sym} 600 970 0 1 {name=l159 lab=SN}
+C {lab_pin.sym} 600 1030 0 1 {name=l160 lab=VSS}
+C {capa.sym} 800 1000 0 0 {name=CWDP value=50f m=1}
+C {lab_pin.sym} 800 970 0 1 {name=l161 lab=DP}
+C {lab_pin.sym} 800 1030 0 1 {name=l162 lab=VSS}
+C {capa.sym} 1000 1000 0 0 {name=CWDN value=50f m=1}
+C {lab_pin.sym} 1000 970 0 1 {name=l163 lab=DN}
+C {lab_pin.sym} 1000 1030 0 1 {name=l164 lab=VSS}
+C {capa.sym} 1200 1000 0 0 {name=CWBP value=10f m=1}
+C {lab_pin.sym} 1200 970 0 1 {name=l165 lab=BP}
+C {lab_pin.sym} 1200 1030 0 1 {name=l166 lab=VSS}
+C {capa.sym} 1400 1000 0 0 {name=CWBN value=10f m=1}
+C {lab_pin.sym} 1400 970 0 1 {name=l167 lab=BN}
+C {lab_pin.sym} 1400 1030 0 1 {name=l168 lab=VSS}
+C {iopin.sym} -400 -1000 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -960 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -920 0 0 {name=p3 lab=INP}
+C {ipin.sym} -400 -880 0 0 {name=p4 lab=INN}
+C {ipin.sym} -400 -840 0 0 {name=p5 lab=P1}
+C {ipin.sym} -400 -800 0 0 {name=p6 lab=P1B}
+C {ipin.sym} -400 -760 0 0 {name=p7 lab=P2}
+C {ipin.sym} -400 -720 0 0 {name=p8 lab=P2B}
+C {ipin.sym} -400 -680 0 0 {name=p9 lab=FBP}
+C {ipin.sym} -400 -640 0 0 {name=p10 lab=FBN}
+C {opin.sym} -400 -600 0 0 {name=p11 lab=SP}
+C {opin.sym} -400 -560 0 0 {name=p12 lab=SN}
+C {opin.sym} -400 -520 0 0 {name=p13 lab=DP}
+C {opin.sym} -400 -480 0 0 {name=p14 lab=DN}
+C {ipin.sym} -400 -440 0 0 {name=p15 lab=TP}
+C {ipin.sym} -400 -400 0 0 {name=p16 lab=TN}
+C {ipin.sym} -400 -360 0 0 {name=p17 lab=TC}
+C {ipin.sym} -400 -320 0 0 {name=p18 lab=BST}
+C {ipin.sym} -400 -280 0 0 {name=p19 lab=IB}
