@@ -12,7 +12,7 @@ def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m hodrel_meas {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
+        return 1
     bench = argv[0]
 
     try:

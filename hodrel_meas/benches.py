@@ -13,6 +13,7 @@ from .wrdata import read_table, read_values
 PERIODS = 16
 SETTLE = 0.35e-3
 PSRR_TONE = 2e3
+LINEARITY_LEVELS = 5
 RAIL_SHARE = 0.05
 
 
@@ -74,8 +75,8 @@ def idle(folder, environ, periods=PERIODS, settle=SETTLE):
 def linearity(folder, environ, periods=PERIODS, settle=SETTLE):
     table = read_table(folder / "linearity.dat", "time", ["vin", "vout"])
     _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, settle,
-                                          min_plateaus=3)
-    slope, intercept = fit_line(levels, outputs, min_levels=3)
+                                          min_plateaus=LINEARITY_LEVELS)
+    slope, intercept = fit_line(levels, outputs, min_levels=LINEARITY_LEVELS)
     residual = outputs - (slope * levels + intercept)
     full_scale = abs(slope * np.ptp(levels))
     return {"nl_pct": 100 * np.max(np.abs(residual)) / full_scale, "lin_gain": slope}
@@ -124,7 +125,7 @@ def loops(folder, environ):
 
 
 def input_capacitance(path, at=FCH, max_ratio=1.3):
-    table = read_table(path, "frequency", ["yr", "yi"])
+    table = read_table(path, "frequency", ["yr", "yi"], min_rows=1)
     nearest = int(np.argmin(np.abs(np.log(table.scale / at))))
     frequency = table.scale[nearest]
     if max(frequency / at, at / frequency) > max_ratio:

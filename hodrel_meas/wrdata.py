@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,6 +8,10 @@ import numpy as np
 from .errors import MeasurementError
 
 ALIASES = {"inoise": ("inoise_spectrum",)}
+
+# wrdata writes every value with printf's "% .8e"
+NUMBER = re.compile(r"[-+]?\d\.\d+e[-+]\d+")
+NOT_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
 
 
 @dataclass
@@ -32,6 +37,10 @@ def read_wrdata(path):
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot be read ({error})") from None
 
+    # ngspice ends every row with a newline, so a file without one was cut short
+    if text.strip() and not text.endswith("\n"):
+        raise MeasurementError(f"{path}: the last line has no newline, so the file is truncated")
+
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
         raise MeasurementError(f"{path}: file is empty")
@@ -50,18 +59,12 @@ def _parse_row(path, number, line, width):
     fields = line.split()
     if len(fields) != width:
         raise MeasurementError(f"{path}:{number}: {len(fields)} fields where the header names {width}")
-
-    # float() also takes digit separators, which ngspice never writes
-    bad = [field for field in fields if "_" in field] if "_" in line else []
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        bad = [field for field in fields if not _is_number(field)]
-    if bad:
-        raise MeasurementError(f"{path}:{number}: '{bad[0]}' is not a number")
-    if not all(map(math.isfinite, values)):
-        raise MeasurementError(f"{path}:{number}: NaN or infinity in '{line.strip()}'")
-    return values
+    for field in fields:
+        if NOT_FINITE.fullmatch(field):
+            raise MeasurementError(f"{path}:{number}: NaN or infinity in '{line.strip()}'")
+        if not NUMBER.fullmatch(field):
+            raise MeasurementError(f"{path}:{number}: '{field}' is not a number as ngspice writes it")
+    return [float(field) for field in fields]
 
 
 def _is_number(field):
@@ -99,7 +102,10 @@ def read_table(path, scale, names, min_rows=2):
 
 
 def read_values(path):
+    # an op plot's scale column is its first node, not a vector that the deck wrote, so drop it
     header, data = read_wrdata(path)
     if len(data) != 1:
         raise MeasurementError(f"{path}: {len(data)} rows where one operating point row is expected")
-    return list(zip(header, data[0]))
+    if len(header) < 2:
+        raise MeasurementError(f"{path}: no vector besides the scale column")
+    return list(zip(header[1:], data[0][1:]))

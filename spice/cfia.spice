@@ -1,0 +1,18 @@
+* cfia: current-feedback first stage with its loops brought out as port pairs
+* loops: buffers SP->FBP and SN->FBN, main O1P/O1N->FBIP/FBIN, common mode CMO->CMI
+
+.subckt cfia VDD VSS INP INN O1P O1N FBIP FBIN SP SN FBP FBN CMO CMI P1 P1B P2 P2B BST VCM IB1 IB2 IB3
+
+* input choppers, buffers, followers, r1 and boost capacitors
+xfe VDD VSS INP INN P1 P1B P2 P2B FBP FBN SP SN DSP DSN TP TN TC BST IB1 fe_core
+
+* output chopper x4 ahead of the feedback pair
+xx4 VDD VSS FBIP FBIN GP GN P1 P1B P2 P2B chop
+
+* feedback pair across r2, drains crossed into the summing nodes for negative feedback
+xfb VDD VSS GP GN DSN DSP TP TN TC IB2 fb_gm
+
+* folded cascode, x2, x3, class-a stage and cmfb
+xfc VDD VSS DSP DSN O1P O1N CMO CMI VCM P1 P1B P2 P2B IB3 fc_out
+
+.ends cfia

@@ -1,0 +1,124 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from hodrel_meas import MeasurementError
+from hodrel_meas.benches import loop_gain, loops
+from hodrel_meas.loops import crossings, phase_margin
+from synth import CASES, loop_file, op_file, two_pole
+
+FREQUENCY = np.logspace(1, 9, 161)
+VDD = {"SIGNOFF_VDD": "1.8"}
+
+
+def exact_margin(dc_gain, first_pole, second_pole):
+    unity = brentq(lambda f: abs(two_pole(f, dc_gain, first_pole, second_pole)) - 1, first_pole, 1e10)
+    return 180 - math.degrees(math.atan(unity / first_pole) + math.atan(unity / second_pole))
+
+
+def shaped_loop(frequency, level_points, phase_points):
+    """L whose log|L| and phase are straight in log f between the given points."""
+    x = np.log10(frequency)
+    level = np.interp(x, *zip(*level_points))
+    phase = np.interp(x, *zip(*phase_points))
+    return 10 ** level * np.exp(1j * np.radians(phase))
+
+
+# phase margin
+
+@pytest.mark.parametrize("second_pole", [0.3e6, 1e6, 5e6])
+def test_phase_margin_of_a_two_pole_loop(second_pole):
+    loop = two_pole(FREQUENCY, 1000.0, 1e3, second_pole)
+    assert phase_margin(FREQUENCY, loop) == pytest.approx(exact_margin(1000.0, 1e3, second_pole), abs=0.3)
+
+
+def test_phase_margin_of_real_ngspice_output():
+    frequency, loop = loop_gain(CASES / "ngspice_loop_two_pole.dat")
+    assert phase_margin(frequency, loop) == pytest.approx(exact_margin(1000.0, 1e3, 1e6), abs=0.3)
+    assert 20 * math.log10(abs(loop[0])) == pytest.approx(60.0, abs=0.01)
+
+
+def test_crossing_frequency_of_a_one_pole_loop():
+    (unity, margin), = crossings(FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 1e15))
+    assert unity == pytest.approx(1e6, rel=2e-3)
+    assert margin == pytest.approx(90.0, abs=0.2)
+
+
+@pytest.mark.parametrize("phases, worst", [
+    ([(1, -60), (3, -150), (7, -100)], 30.0),
+    ([(1, -60), (3, -80), (5, -160), (7, -160)], 20.0),
+])
+def test_phase_margin_takes_the_worst_of_three_crossings(phases, worst):
+    # |L| crosses 1 at 1 kHz down, at 10 kHz up and at 100 kHz down
+    levels = [(1, 2), (3, 0), (3.5, -0.5), (4, 0), (4.5, 0.5), (5, 0), (9, -4)]
+    loop = shaped_loop(FREQUENCY, levels, phases)
+    found = crossings(FREQUENCY, loop)
+    assert [f for f, _ in found] == pytest.approx([1e3, 1e4, 1e5], rel=1e-6)
+    assert phase_margin(FREQUENCY, loop) == pytest.approx(worst, abs=1e-6)
+
+
+def test_loop_gain_of_the_wrong_sign_fails():
+    with pytest.raises(MeasurementError, match="check its sign"):
+        phase_margin(FREQUENCY, -two_pole(FREQUENCY, 1000.0, 1e3, 1e6))
+
+
+def test_loop_gain_below_one_fails():
+    with pytest.raises(MeasurementError, match="does not cross 1"):
+        phase_margin(FREQUENCY, two_pole(FREQUENCY, 0.5, 1e3, 1e6))
+
+
+def test_sweep_that_stops_before_the_crossing_fails():
+    frequency = np.logspace(1, 5, 81)
+    with pytest.raises(MeasurementError, match="does not cross 1"):
+        phase_margin(frequency, two_pole(frequency, 1000.0, 1e3, 1e6))
+
+
+# loops bench
+
+def loops_folder(folder, buffer_cm=5e6, buffer_dm=20e6, fcm=(4e6, 8e6, 2e6)):
+    loop_file(folder / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_cm))
+    loop_file(folder / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_dm))
+    loop_file(folder / "loops_main.dat", FREQUENCY, two_pole(FREQUENCY, 1e4, 100.0, 8e6))
+    loop_file(folder / "loops_cmfb.dat", FREQUENCY, two_pole(FREQUENCY, 300.0, 1e3, 1e6))
+    for index, pole in enumerate(fcm, start=1):
+        loop_file(folder / f"loops_fcm{index}.dat", FREQUENCY, two_pole(FREQUENCY, 100.0, 1e3, pole))
+    op_file(folder / "gates.dat", {"p1": 1.8, "p1b": 0.0})
+    return folder
+
+
+@pytest.mark.parametrize("buffer_cm, buffer_dm", [(5e6, 20e6), (20e6, 5e6)])
+def test_loops_bench_figures(tmp_path, buffer_cm, buffer_dm):
+    figures = loops(loops_folder(tmp_path, buffer_cm, buffer_dm), VDD)
+    assert figures["buf_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 5e6), abs=0.3)
+    assert figures["main_pm_deg"] == pytest.approx(exact_margin(1e4, 100.0, 8e6), abs=0.3)
+    assert figures["main_dc_db"] == pytest.approx(80.0, abs=0.05)
+    assert figures["cmfb_pm_deg"] == pytest.approx(exact_margin(300.0, 1e3, 1e6), abs=0.3)
+    assert figures["fcm_pm_deg"] == pytest.approx(exact_margin(100.0, 1e3, 2e6), abs=0.3)
+
+
+@pytest.mark.parametrize("fcm", [(2e6, 4e6, 8e6), (8e6, 2e6, 4e6), (8e6, 4e6, 2e6)])
+def test_loops_bench_takes_the_lowest_filter_margin(tmp_path, fcm):
+    figures = loops(loops_folder(tmp_path, fcm=fcm), VDD)
+    assert figures["fcm_pm_deg"] == pytest.approx(exact_margin(100.0, 1e3, 2e6), abs=0.3)
+
+
+def test_loops_bench_without_filter_loops_fails(tmp_path):
+    loops_folder(tmp_path, fcm=())
+    with pytest.raises(MeasurementError, match="no loops_fcm"):
+        loops(tmp_path, VDD)
+
+
+def test_loops_bench_with_a_bad_filter_loop_fails(tmp_path):
+    loops_folder(tmp_path)
+    (tmp_path / "loops_fcm2.dat").write_text(" frequency lr li\n")
+    with pytest.raises(MeasurementError, match="no data rows"):
+        loops(tmp_path, VDD)
+
+
+def test_loops_bench_with_a_gate_off_the_rails_fails(tmp_path):
+    loops_folder(tmp_path)
+    op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.6})
+    with pytest.raises(MeasurementError, match="not at a rail"):
+        loops(tmp_path, VDD)

@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+import pytest
+
+from hodrel_meas import FCH, MeasurementError
+from hodrel_meas.benches import noise, psrr
+from hodrel_meas.noise import folding_factor
+from hodrel_meas.waveform import tone
+from synth import frequency_file, op_file, square, time_grid, write_wrdata
+
+VDD = {"SIGNOFF_VDD": "1.8"}
+
+
+def sine(time, amplitude, frequency, phase=0.0):
+    return amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+# tone
+
+def test_tone_gives_peak_amplitude_and_phase():
+    time = time_grid(2.5e-3)
+    values = 0.2 + sine(time, 3e-3, 2e3, 0.7) + square(time, 50e-3) + sine(time, 20e-3, 82e3)
+    measured = tone(time, values, 2e3)
+    assert abs(measured) == pytest.approx(3e-3, rel=1e-3)
+    # a sine of phase p is cos(. + p - pi/2)
+    assert np.angle(measured) == pytest.approx(0.7 - math.pi / 2, abs=2e-3)
+
+
+def test_tone_with_less_than_one_period_after_settling_fails():
+    time = time_grid(0.9e-3)
+    with pytest.raises(MeasurementError, match="no whole"):
+        tone(time, sine(time, 1.0, 2e3), 2e3)
+
+
+# psrr
+
+def psrr_files(folder, output_2k, gain=1900.0, input_2k=10e-6, stop=2.5e-3):
+    time = time_grid(stop)
+    vin = sine(time, input_2k, 2e3)
+    vout = sine(time, gain * input_2k, 2e3, -0.4) + square(time, 20e-3)
+    write_wrdata(folder / "psrr_gain.dat", ["time", "vin", "vout"], [time, vin, vout])
+    supply = sine(time, output_2k, 2e3, 1.1) + sine(time, 5e-3, 82e3) + square(time, 20e-3)
+    write_wrdata(folder / "psrr_tone.dat", ["time", "vout"], [time, supply])
+
+
+def test_psrr_refers_the_2khz_tone_to_the_input(tmp_path):
+    psrr_files(tmp_path, 38e-3)
+    figures = psrr(tmp_path, {})
+    assert figures["gain_2k"] == pytest.approx(1900.0, rel=1e-3)
+    assert figures["tone_uv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_psrr_of_an_output_without_a_2khz_product(tmp_path):
+    psrr_files(tmp_path, 0.0)
+    assert psrr(tmp_path, {})["tone_uv"] < 0.02
+
+
+def test_psrr_without_an_input_tone_fails(tmp_path):
+    psrr_files(tmp_path, 38e-3, input_2k=0.0)
+    with pytest.raises(MeasurementError, match="no 2 kHz input tone"):
+        psrr(tmp_path, {})
+
+
+def test_psrr_with_too_short_a_record_fails(tmp_path):
+    psrr_files(tmp_path, 38e-3, stop=0.8e-3)
+    with pytest.raises(MeasurementError, match="no whole"):
+        psrr(tmp_path, {})
+
+
+# noise
+
+HARMONIC_WEIGHTS = [8 / (math.pi * k) ** 2 for k in (1, 3, 5, 7, 9)]
+FREQUENCY = np.logspace(3, 7, 81)
+
+
+def noise_folder(folder, density, gates=None):
+    frequency_file(folder / "noise.dat", ["inoise_spectrum"], FREQUENCY, density)
+    op_file(folder / "gates.dat", gates or {"p1": 1.8, "p1b": 0.0, "p2": 1e-4, "p2b": 1.7999})
+    return folder
+
+
+def test_noise_of_a_white_spectrum(tmp_path):
+    figures = noise(noise_folder(tmp_path, np.full(FREQUENCY.size, 20e-9)), VDD)
+    fold = math.sqrt(sum(HARMONIC_WEIGHTS))
+    assert figures["fold"] == pytest.approx(fold, rel=1e-9)
+    assert figures["en_fch_nv"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["en_nv"] == pytest.approx(20.0 * fold, rel=1e-9)
+
+
+def test_noise_folding_of_a_flicker_spectrum(tmp_path):
+    # S = S0 (1 + fch/f), so S(fch) = 2 S0 and S(k fch) = S0 (1 + 1/k)
+    psd = (15e-9) ** 2 * (1 + FCH / FREQUENCY)
+    figures = noise(noise_folder(tmp_path, np.sqrt(psd)), VDD)
+    fold = math.sqrt(sum(w * (1 + 1 / k) / 2 for w, k in zip(HARMONIC_WEIGHTS, (1, 3, 5, 7, 9))))
+    assert figures["fold"] == pytest.approx(fold, rel=2e-3)
+    assert figures["en_fch_nv"] == pytest.approx(15.0 * math.sqrt(2), rel=2e-3)
+
+
+def test_noise_density_is_taken_between_sweep_points():
+    frequency = np.array([50e3, 100e3, 300e3, 1e6])
+    psd = 1e-16 * (1e5 / frequency) ** 2
+    assert folding_factor(frequency, psd) == pytest.approx(
+        math.sqrt(sum(w / k ** 2 for w, k in zip(HARMONIC_WEIGHTS, (1, 3, 5, 7, 9)))), rel=1e-9)
+
+
+def test_noise_sweep_short_of_9_fch_fails(tmp_path):
+    frequency_file(tmp_path / "noise.dat", ["inoise_spectrum"], np.logspace(3, 5.7, 30), np.full(30, 2e-8))
+    op_file(tmp_path / "gates.dat", {"p1": 1.8})
+    with pytest.raises(MeasurementError, match="outside the analysed range"):
+        noise(tmp_path, VDD)
+
+
+def test_noise_of_zero_density_fails(tmp_path):
+    density = np.full(FREQUENCY.size, 20e-9)
+    density[40] = 0.0
+    with pytest.raises(MeasurementError, match="zero or negative"):
+        noise(noise_folder(tmp_path, density), VDD)
+
+
+def test_output_noise_column_fails(tmp_path):
+    frequency_file(tmp_path / "noise.dat", ["onoise_spectrum"], FREQUENCY, np.full(FREQUENCY.size, 2e-8))
+    op_file(tmp_path / "gates.dat", {"p1": 1.8})
+    with pytest.raises(MeasurementError, match="does not match"):
+        noise(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("gates", [{"p1": 1.8, "p1b": 0.9}, {"p1": 0.2, "p1b": 1.8}, {"p1": 1.62, "p1b": 0.0}])
+def test_noise_with_a_gate_off_the_rails_fails(tmp_path, gates):
+    with pytest.raises(MeasurementError, match="not at a rail"):
+        noise(noise_folder(tmp_path, np.full(FREQUENCY.size, 20e-9), gates), VDD)
+
+
+def test_noise_gates_are_judged_against_the_run_supply(tmp_path):
+    folder = noise_folder(tmp_path, np.full(FREQUENCY.size, 20e-9), {"p1": 1.89, "p1b": 0.0})
+    noise(folder, {"SIGNOFF_VDD": "1.89"})
+    with pytest.raises(MeasurementError, match="not at a rail"):
+        noise(folder, {"SIGNOFF_VDD": "1.71"})
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_VDD": "high"}, {"SIGNOFF_VDD": "nan"}, {"SIGNOFF_VDD": "0"}])
+def test_noise_without_a_supply_value_fails(tmp_path, environ):
+    with pytest.raises(MeasurementError, match="SIGNOFF_VDD"):
+        noise(noise_folder(tmp_path, np.full(FREQUENCY.size, 20e-9)), environ)
+
+
+def test_noise_without_gates_fails(tmp_path):
+    frequency_file(tmp_path / "noise.dat", ["inoise_spectrum"], FREQUENCY, np.full(FREQUENCY.size, 2e-8))
+    with pytest.raises(MeasurementError, match="missing"):
+        noise(tmp_path, VDD)
