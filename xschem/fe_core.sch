@@ -82,22 +82,22 @@ T {buffer pairs: 200 um2 for offset and flicker, w/l 200 for weak inversion and 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA1 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l57 lab=T1}
 C {lab_pin.sym} -20 -400 0 0 {name=l58 lab=XP}
-C {lab_pin.sym} 20 -370 0 1 {name=l59 lab=D1}
+C {lab_pin.sym} 20 -370 0 1 {name=l59 lab=CA1}
 C {lab_pin.sym} 20 -400 0 1 {name=l60 lab=T1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB1 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l61 lab=T1}
 C {lab_pin.sym} 180 -400 0 0 {name=l62 lab=FBP}
-C {lab_pin.sym} 220 -370 0 1 {name=l63 lab=BO1}
+C {lab_pin.sym} 220 -370 0 1 {name=l63 lab=CB1}
 C {lab_pin.sym} 220 -400 0 1 {name=l64 lab=T1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MA2 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l65 lab=T2}
 C {lab_pin.sym} 580 -400 0 0 {name=l66 lab=XN}
-C {lab_pin.sym} 620 -370 0 1 {name=l67 lab=D2}
+C {lab_pin.sym} 620 -370 0 1 {name=l67 lab=CA2}
 C {lab_pin.sym} 620 -400 0 1 {name=l68 lab=T2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MB2 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l69 lab=T2}
 C {lab_pin.sym} 780 -400 0 0 {name=l70 lab=FBN}
-C {lab_pin.sym} 820 -370 0 1 {name=l71 lab=BO2}
+C {lab_pin.sym} 820 -370 0 1 {name=l71 lab=CB2}
 C {lab_pin.sym} 820 -400 0 1 {name=l72 lab=T2}
 T {nmos loads 100 um2 for flicker, w/l 4 keeps vdsat near 0.12 V} -100 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -205,6 +205,42 @@ C {lab_pin.sym} 1220 570 0 1 {name=l149 lab=BSTB}
 C {lab_pin.sym} 1180 600 0 0 {name=l150 lab=BST}
 C {lab_pin.sym} 1220 630 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l152 lab=VSS}
+T {pair cascodes: gate on the 0.66 V bias diode, which tracks the tail over corners and leaves the pairs about 0.2 V} 1200 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MC1A W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -370 0 1 {name=l301 lab=D1}
+C {lab_pin.sym} 1180 -400 0 0 {name=l302 lab=IB}
+C {lab_pin.sym} 1220 -430 0 1 {name=l303 lab=CA1}
+C {lab_pin.sym} 1220 -400 0 1 {name=l304 lab=T1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MC1B W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -370 0 1 {name=l305 lab=BO1}
+C {lab_pin.sym} 1380 -400 0 0 {name=l306 lab=IB}
+C {lab_pin.sym} 1420 -430 0 1 {name=l307 lab=CB1}
+C {lab_pin.sym} 1420 -400 0 1 {name=l308 lab=T1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=MC2A W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 -370 0 1 {name=l309 lab=D2}
+C {lab_pin.sym} 1580 -400 0 0 {name=l310 lab=IB}
+C {lab_pin.sym} 1620 -430 0 1 {name=l311 lab=CA2}
+C {lab_pin.sym} 1620 -400 0 1 {name=l312 lab=T2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MC2B W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 -370 0 1 {name=l313 lab=BO2}
+C {lab_pin.sym} 1780 -400 0 0 {name=l314 lab=IB}
+C {lab_pin.sym} 1820 -430 0 1 {name=l315 lab=CB2}
+C {lab_pin.sym} 1820 -400 0 1 {name=l316 lab=T2}
+T {buffer compensation: 1.6 pF sets the dominant pole, 8 kohm adds a zero near 12 MHz that keeps the common-mode loop of both buffers stable} 1200 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CO1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -130 0 1 {name=l317 lab=BO1}
+C {lab_pin.sym} 1200 -70 0 1 {name=l318 lab=ZB1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=RZ1 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -130 0 1 {name=l319 lab=ZB1}
+C {lab_pin.sym} 1400 -70 0 1 {name=l320 lab=VSS}
+C {lab_pin.sym} 1380 -100 0 0 {name=l321 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CO2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -130 0 1 {name=l322 lab=BO2}
+C {lab_pin.sym} 1600 -70 0 1 {name=l323 lab=ZB2}
+C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -130 0 1 {name=l324 lab=ZB2}
+C {lab_pin.sym} 1800 -70 0 1 {name=l325 lab=VSS}
+C {lab_pin.sym} 1780 -100 0 0 {name=l326 lab=VSS}
 T {wire estimates} -100 840 0 0 0.3 0.3 {}
 C {capa.sym} 0 1000 0 0 {name=CWXP value=20f m=1}
 C {lab_pin.sym} 0 970 0 1 {name=l153 lab=XP}
