@@ -1,0 +1,22 @@
+* supply, clock and controls of a chain bench
+* dc values serve .op, .ac and .noise: supply up, rst_n low so every chopper holds phase a
+* transient values ramp the supply and release the reset once the reference has started
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vss vss 0 0
+vclk clk_s 0 dc 0 pulse(0 {vdd} 20u 10n 10n 3.115u 6.25u)
+rclk clk_s clk 1k
+vrst rst_s 0 dc 0 pwl(0 0 15u 0 15.01u {vdd})
+rrst rst_s rst_n 1k
+vchop chop_s 0 dc {vdd} pwl(0 0 10u {vdd})
+rchop chop_s chop_en 1k
+vboost boost_s 0 dc {vdd*boost} pwl(0 0 10u {vdd*boost})
+rboost boost_s boost_en 1k
+
+* thermopile pair from the common terminal at vcmi
+vcmi cmi 0 0.85
+xtpp tpp inp vss thermopile rs={rs}
+xtpn tpn inn vss thermopile rs={rs}
+
+* filter outputs drive 2 pf each
+cloadp outp 0 2p
+cloadn outn 0 2p

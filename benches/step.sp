@@ -1,0 +1,37 @@
+Hodrel step gain through 75 kohm and 0 ohm sources
+
+.include $ROOT/spice/cfia.spice
+.include $ROOT/spice/filt.spice
+.include $ROOT/spice/clkgen.spice
+.include $ROOT/spice/hodrel.spice
+.include $ROOT/benches/parts/thermopile.spice
+
+.param rs=75k boost=1
+.include $ROOT/benches/parts/drive.spice
+
+* +100 uV through start-up, then -100 uV
+vinp tpp cmi pwl(0 50u 1m 50u 1.0001m -50u)
+vinn tpn cmi pwl(0 -50u 1m -50u 1.0001m 50u)
+
+xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tpp) v(tpn) v(outp) v(outn)
+
+tran 50n 1.6m 0 100n
+let vin = v(tpp) - v(tpn)
+let vout = v(outp) - v(outn)
+wrdata step_rs75k.dat vin vout
+
+alterparam rs=0
+reset
+tran 50n 1.6m 0 100n
+let vin = v(tpp) - v(tpn)
+let vout = v(outp) - v(outn)
+wrdata step_rs0.dat vin vout
+.endc
+
+.end

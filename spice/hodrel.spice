@@ -1,0 +1,25 @@
+* hodrel: chopper-stabilized thermopile front end
+
+* every loop of the chain as a port pair, for the loop benches
+.subckt hodrel_loops VDD VSS INP INN OUTP OUTN CLK RST_N CHOP_EN BOOST_EN
++ SP SN FBP FBN O1P O1N FBIP FBIN CMO CMI CMO1 CMI1 CMO2 CMI2
+
+* bias and common mode
+xiref VDD VSS IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 VCM iref
+
+* clock phases
+xclk VDD VSS CLK RST_N CHOP_EN BOOST_EN PH BST clkgen
+xnonov VDD VSS PH P1 P1B P2 P2B nonov
+
+* first stage
+xcfia VDD VSS INP INN O1P O1N FBIP FBIN SP SN FBP FBN CMO CMI P1 P1B P2 P2B BST VCM IB1 IB2 IB3 cfia
+
+* ripple filter at the first-stage common mode
+xfilt VDD VSS O1P O1N OUTP OUTN VCM IB4 IB5 IB6 IB7 IB8 IB9 CMO1 CMI1 CMO2 CMI2 filt
+
+.ends hodrel_loops
+
+.subckt hodrel VDD VSS INP INN OUTP OUTN CLK RST_N CHOP_EN BOOST_EN
+xcore VDD VSS INP INN OUTP OUTN CLK RST_N CHOP_EN BOOST_EN
++ SP SN SP SN O1P O1N O1P O1N CM CM CM1 CM1 CM2 CM2 hodrel_loops
+.ends hodrel
