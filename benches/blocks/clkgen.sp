@@ -21,11 +21,15 @@ xdut vdd vss clk rst_n chop_en boost_en ph bst clkgen
 cph ph 0 30f
 cbst bst 0 50f
 
+* the kit cells carry no junction areas, so their internal nodes are nearly
+* capacitance-free and trapezoidal integration rings there until a master latch
+* flips on a clock edge; gear integration damps it
+.option method=gear
+
 .control
 set num_threads=1
 save v(ph) v(bst) v(vdd)
 
-* the flops glitch when a step spans a clock edge, so the step is held at 2 ns
 tran 2n 190u 0 2n
 
 let vtop = -1

@@ -14,8 +14,10 @@ rboost boost_s boost_en 1k
 
 * thermopile pair from the common terminal at vcmi
 vcmi cmi 0 0.85
-xtpp tpp inp vss thermopile rs={rs}
-xtpn tpn inn vss thermopile rs={rs}
+xtpp tpp tpin vss thermopile rs={rs}
+xtpn tpn tnin vss thermopile rs={rs}
+vsensep tpin inp 0
+vsensen tnin inn 0
 
 * filter outputs drive 2 pf each
 cloadp outp 0 2p

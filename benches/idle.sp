@@ -1,0 +1,32 @@
+Hodrel offset, ripple and supply current with the chain running
+
+.include $ROOT/spice/cfia.spice
+.include $ROOT/spice/filt.spice
+.include $ROOT/spice/clkgen.spice
+.include $ROOT/spice/hodrel.spice
+.include $ROOT/benches/parts/thermopile.spice
+
+.param rs=75k boost=1
+.include $ROOT/benches/parts/drive.spice
+
+* zero input through start-up, then +100 uV for the gain that refers the offset
+vinp tpp cmi pwl(0 0 1m 0 1.0001m 50u)
+vinn tpn cmi pwl(0 0 1m 0 1.0001m -50u)
+
+xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tpp) v(tpn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) i(vdd)
+
+tran 50n 1.6m 0 100n
+let vin = v(tpp) - v(tpn)
+let vout = v(outp) - v(outn)
+let vo1 = v(xdut.o1p) - v(xdut.o1n)
+let idd = -i(vdd)
+wrdata idle.dat vin vout vo1 idd
+.endc
+
+.end
