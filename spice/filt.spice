@@ -22,9 +22,27 @@ xcm1 VDD VSS N1P N1N CMO1 VCM IB5 fcm
 xcm2 VDD VSS OUTP OUTN CMO2 VCM IB6 fcm
 
 * C1 14.5 pF and C2 5.5 pF a side (plus the 2 pF load), bottom plates on VSS
-xc1p N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=8 m=8
-xc1n N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=8 m=8
-xc2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=3 m=3
-xc2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=3 m=3
+xc1p0 N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1p1 N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1p2 N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1p3 N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1p4 N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1p5 N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1p6 N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1p7 N1P VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1n0 N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1n1 N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1n2 N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1n3 N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1n4 N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1n5 N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1n6 N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc1n7 N1N VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc2p0 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc2p1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc2p2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc2n0 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc2n1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+xc2n2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 .ends filt

@@ -1,0 +1,66 @@
+# Design notes
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix that was taken. Figures name
+the bench and corner that gave them.
+
+## Buffer loops: low loop gain and a poor common-mode margin
+
+With both buffer loops of fe_core opened together (injection at FBP and FBN from one source, once in common mode and
+once differentially), the first schematic gave a differential loop gain of 22 dB at DC, about 7 % of gain error, and a
+common-mode phase margin of 12 degrees at tt.
+
+Cause: the lvt pair at L = 1 has gds = 3.3 uS, which held each buffer's amplifier to 33 dB. R1 loads the followers only
+in differential mode (gain 0.27), so the common-mode loop gain is about 3.4 times the differential one and crossed near
+100 MHz, above the poles of the NMOS mirror and the pair's drain.
+
+Fix: pfet_01v8_lvt cascodes on the pair drains, biased from the 0.66 V bias diode, which tracks the tails over the
+corners. Each buffer output carries 1.6 pF in series with 8 kOhm to VSS. The capacitor sets the dominant pole, and the
+resistor puts a zero near 12 MHz so that the common-mode loop crosses with lead. In the isolated fe_core loop bench
+(ideal bias, summing nodes held at 0.43 V) the common-mode margin is 106, 74 and 109 degrees and the differential
+unity-gain frequency 4.2, 5.3 and 3.5 MHz at tt, ss_cold and ff_hot. The differential loop gain at DC stays at 35.7,
+31.5 and 33.3 dB, short of the plan's 52 dB, so the buffers still cost 1.8 to 3 % of gain (blk_fe prints the tracking
+error as track_085_pct).
+
+A capacitor at the centre of R1 was tried first, since it loads only the common mode. It made the common-mode margin
+worse, because it adds a lag between 3 and 10 MHz right where the loop crosses.
+
+## Feedback pair tails shunted R2
+
+The first-stage gain was 446 at tt and 286 at ss_cold in a static .op of cfia, against 500.
+
+Cause: each follower of fb_gm had a plain PMOS tail. Its output conductance (0.26 uS at tt) acts as a resistor from
+each R2 end to a supply, which carries signal current past R2. At ss_cold the tails had 0.26 V and were in triode.
+
+Fix: cascoded tails (W80 L2 under W80 L1), whose cascode gate comes from a narrow W4 L4 diode so that each tail device
+keeps about 0.15 V. The followers grew to W400 L1, which lowers their Vgs by 35 mV and gives the cascodes room at
+ss_cold. blk_fbgm now gives a transfer of 0.973, 0.993 and 0.969 of 1/R2 at tt, ss_cold and ff_hot. The remaining
+error is gm against gds and 2/R2 of the open-loop followers, and it is over the 0.5 % that the design review asks for.
+The wider followers also bring about 60 fF of well capacitance to each R2 end, over the 30 fF budget.
+
+## MIM capacitors larger than 30 um
+
+cap_mim_m3_1 with W or L above 30 um gives the same capacitance as 30 um in ngspice, and the kit model ignores MF.
+Larger capacitors are therefore drawn as W = L = 30 um units, repeated or given the kit instance's multiplier.
+
+## fc_out latch
+
+With narrower X3 loads (W4) at ss_cold, the first stage settled with O1 near 1.68 V: the loads could not supply the split
+current, HP collapsed and the output PMOS turned fully on. This second state is reached from a plain .op. The loads are
+W8 L2, and every chain bench starts from a supply ramp. At ss_cold the W8 loads still sit in triode (Vds 0.153 V against
+Vdsat 0.176 V), which puts the output common mode 31 mV high (blk_fcout o1cm_v = 0.831 V).
+
+## Filter cells
+
+- A pseudo-differential NMOS pair draining straight into the output node had no drain-source voltage in the
+  non-inverting cell (gm3) with the input at +200 mV and the output at -200 mV. The cell became a folded cascode with
+  the fold node near VDD - 0.4 V.
+- With a W2 L16 PMOS diode for the shared cascode bias, the fold node sat at 1.07 V and the fold current came out 25 %
+  low. MPB became W4 L4 and the cascodes W1 L4, which put the fold node at 1.36 to 1.47 V.
+- At ss_cold with the input common mode at 0.6 V the tails were near triode, which raised gm by 25 %. The input pair
+  grew from W20 to W80, and the spread fell to 6 %.
+- With the common-mode control's output diode fed from a separate mirror, the node common mode sat 80 to 120 mV off.
+  Its diode now carries a copy of the cells' fold current less their tail current, and the error is within 11 mV.
+
+## Bench parts
+
+The thermopile model with rs = 0 gave zero-valued resistors, which ngspice rejects. Each section is now at least 1 mOhm.
