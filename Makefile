@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlist clean
+.PHONY: all netlist test chain crossings mismatch clean
 
 all: netlist
 
@@ -14,6 +14,31 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+test:
+	python3 -m pytest -q tests
+
+# main job: the chain at tt (gain, gain loss, offset, noise, supply current)
+chain: netlist
+	signoff sim signoff/hodrel.toml step --corner tt
+	signoff sim signoff/hodrel.toml idle --corner tt
+	signoff sim signoff/hodrel.toml noise --corner tt
+
+# runs too long for CI, recorded in doc/records
+BLOCKS := blk_iref blk_clkgen blk_nonov blk_chop blk_gmc blk_filt blk_fe blk_fbgm blk_fcout
+
+crossings: netlist
+	@mkdir -p doc/records
+	{ for bench in $(BLOCKS); do \
+	    signoff sim signoff/hodrel.toml $$bench --corner ss_cold --at temp=85 --out build/crossings/ss_hot; \
+	    signoff sim signoff/hodrel.toml $$bench --corner ff_hot --at vdd=1.71 --at temp=-40 --out build/crossings/ff_cold; \
+	  done; } 2>&1 | tee doc/records/crossings.txt
+
+mismatch: netlist
+	@mkdir -p doc/records
+	{ signoff sim signoff/hodrel.toml step --corner tt --samples 10 --out build/mismatch/tt; \
+	  signoff sim signoff/hodrel.toml step --corner ss_cold --samples 10 --out build/mismatch/ss_cold; \
+	} 2>&1 | tee doc/records/mismatch.txt
 
 clean:
 	rm -rf build
