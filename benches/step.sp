@@ -19,12 +19,14 @@ xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tpp) v(tpn) v(outp) v(outn)
+save v(tpp) v(tpn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)
 
 tran 50n 1.6m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 wrdata step_rs75k.dat vin vout
+let vout = v(xdut.o1p) - v(xdut.o1n)
+wrdata step_o1.dat vin vout
 
 alterparam rs=0
 reset

@@ -48,7 +48,11 @@ def step_gain(path, periods=PERIODS, settle=SETTLE):
 def step(folder, environ):
     gain = step_gain(folder / "step_rs75k.dat")
     gain0 = step_gain(folder / "step_rs0.dat")
-    return {"gain": gain, "gain0": gain0, "gain_loss_pct": 100 * (gain0 - gain) / gain0}
+
+    # the first-stage output of the 75 kohm run splits the gain between the stages
+    stage1 = step_gain(folder / "step_o1.dat")
+    return {"gain": gain, "gain0": gain0, "gain_loss_pct": 100 * (gain0 - gain) / gain0,
+            "stage1_gain": stage1, "filter_gain": gain / stage1}
 
 
 def idle(folder, environ, periods=PERIODS, settle=SETTLE):

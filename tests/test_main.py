@@ -14,6 +14,7 @@ ROOT = Path(__file__).parent.parent
 def step_folder(folder):
     step_file(folder / "step_rs75k.dat", 1980.0)
     step_file(folder / "step_rs0.dat", 2000.0)
+    step_file(folder / "step_o1.dat", 495.0)
     return folder
 
 
@@ -24,7 +25,8 @@ def figures(text):
 def test_good_folder_prints_every_figure(tmp_path, capsys):
     assert entry.main(["step"], {"SIGNOFF_DIR": str(step_folder(tmp_path))}) == 0
     printed = figures(capsys.readouterr().out)
-    assert printed == pytest.approx({"gain": 1980.0, "gain0": 2000.0, "gain_loss_pct": 1.0}, rel=1e-3)
+    assert printed == pytest.approx({"gain": 1980.0, "gain0": 2000.0, "gain_loss_pct": 1.0,
+                                "stage1_gain": 495.0, "filter_gain": 4.0}, rel=1e-3)
 
 
 @pytest.mark.parametrize("environ", [{}, {"SIGNOFF_DIR": ""}, {"SIGNOFF_DIR": "/nonexistent/hodrel"}])

@@ -29,15 +29,33 @@ def test_step_gain_reads_the_settled_end_of_each_plateau(tmp_path):
 def test_step_bench_gain_loss(tmp_path):
     step_file(tmp_path / "step_rs75k.dat", 1980.0)
     step_file(tmp_path / "step_rs0.dat", 2000.0)
+    step_file(tmp_path / "step_o1.dat", 495.0)
     figures = step(tmp_path, {})
     assert figures["gain"] == pytest.approx(1980.0, rel=1e-4)
     assert figures["gain0"] == pytest.approx(2000.0, rel=1e-4)
     assert figures["gain_loss_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["stage1_gain"] == pytest.approx(495.0, rel=1e-4)
+    assert figures["filter_gain"] == pytest.approx(4.0, rel=1e-4)
+
+
+def test_step_bench_filter_gain_follows_the_first_stage(tmp_path):
+    step_file(tmp_path / "step_rs75k.dat", 2000.0)
+    step_file(tmp_path / "step_rs0.dat", 2000.0)
+    step_file(tmp_path / "step_o1.dat", 1000.0)
+    assert step(tmp_path, {})["filter_gain"] == pytest.approx(2.0, rel=1e-4)
+
+
+def test_step_bench_without_the_first_stage_file_fails(tmp_path):
+    step_file(tmp_path / "step_rs75k.dat", 2000.0)
+    step_file(tmp_path / "step_rs0.dat", 2000.0)
+    with pytest.raises(MeasurementError, match="step_o1.dat"):
+        step(tmp_path, {})
 
 
 def test_step_bench_gain_loss_sign_follows_the_files(tmp_path):
     step_file(tmp_path / "step_rs75k.dat", 2000.0)
     step_file(tmp_path / "step_rs0.dat", 1980.0)
+    step_file(tmp_path / "step_o1.dat", 500.0)
     assert step(tmp_path, {})["gain_loss_pct"] == pytest.approx(-1.0101, abs=0.01)
 
 
