@@ -11,16 +11,24 @@ Hodrel loop gains with static choppers
 vinp tpp cmi 0
 vinn tpn cmi 0
 
-* every loop broken by a series source: zero at dc, so each loop stays closed until its own source is driven
+* every loop broken by a series voltage probe (+ on the driving side) and a shunt current probe, both zero at dc,
+* so each loop stays closed until its own probes are driven
 xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en
 + sp sn fbp fbn o1p o1n fbip fbin cmo cmi_fc cmo1 cmi1 cmo2 cmi2 hodrel_loops
-vbufp fbp sp dc 0 ac 0
-vbufn fbn sn dc 0 ac 0
-vmainp fbip o1p dc 0 ac 0
-vmainn fbin o1n dc 0 ac 0
-vcmfb cmi_fc cmo dc 0 ac 0
-vfcm1 cmi1 cmo1 dc 0 ac 0
-vfcm2 cmi2 cmo2 dc 0 ac 0
+vbufp sp fbp dc 0 ac 0
+vbufn sn fbn dc 0 ac 0
+ibufp 0 sp dc 0 ac 0
+ibufn 0 sn dc 0 ac 0
+vmainp o1p fbip dc 0 ac 0
+vmainn o1n fbin dc 0 ac 0
+imainp 0 o1p dc 0 ac 0
+imainn 0 o1n dc 0 ac 0
+vcmfb cmo cmi_fc dc 0 ac 0
+icmfb 0 cmo dc 0 ac 0
+vfcm1 cmo1 cmi1 dc 0 ac 0
+ifcm1 0 cmo1 dc 0 ac 0
+vfcm2 cmo2 cmi2 dc 0 ac 0
+ifcm2 0 cmo2 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -31,55 +39,106 @@ set wr_vecnames
 op
 wrdata gates.dat v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) v(xdut.ph)
 
-* both buffer loops together, in common mode and differentially
+* each loop by voltage then current injection: T = (vx - ix)/(1 - vx + ix), with vx the driving-side
+* voltage for a unit voltage and ix the probe current for a unit current
+
+* both buffer loops together in common mode
 alter @vbufp[acmag] = 1
 alter @vbufn[acmag] = 1
-ac dec 20 1 1g
-let l = -(v(sp) + v(sn))/(v(fbp) + v(fbn))
+ac dec 20 0.01 1g
+let vx = (v(sp) + v(sn))/2
+set pv = $curplot
+alter @vbufp[acmag] = 0
+alter @vbufn[acmag] = 0
+alter @ibufp[acmag] = 1
+alter @ibufn[acmag] = 1
+ac dec 20 0.01 1g
+let ix = (i(vbufp) + i(vbufn))/2
+let l = ({$pv}.vx - ix)/(1 - {$pv}.vx + ix)
 let lr = real(l)
 let li = imag(l)
 wrdata loops_buf_cm.dat lr li
+alter @ibufp[acmag] = 0
+alter @ibufn[acmag] = 0
+
+* both buffer loops together, differentially
+alter @vbufp[acmag] = 1
+alter @vbufn[acmag] = 1
 alter @vbufn[acphase] = 180
-ac dec 20 1 1g
-let l = -(v(sp) - v(sn))/(v(fbp) - v(fbn))
+ac dec 20 0.01 1g
+let vx = (v(sp) - v(sn))/2
+set pv = $curplot
+alter @vbufp[acmag] = 0
+alter @vbufn[acmag] = 0
+alter @ibufp[acmag] = 1
+alter @ibufn[acmag] = 1
+alter @ibufn[acphase] = 180
+ac dec 20 0.01 1g
+let ix = (i(vbufp) - i(vbufn))/2
+let l = ({$pv}.vx - ix)/(1 - {$pv}.vx + ix)
 let lr = real(l)
 let li = imag(l)
 wrdata loops_buf_dm.dat lr li
-alter @vbufp[acmag] = 0
-alter @vbufn[acmag] = 0
+alter @ibufp[acmag] = 0
+alter @ibufn[acmag] = 0
 
-* main loop, differential
+* main loop, differentially
 alter @vmainp[acmag] = 1
 alter @vmainn[acmag] = 1
 alter @vmainn[acphase] = 180
-ac dec 20 1 1g
-let l = -(v(o1p) - v(o1n))/(v(fbip) - v(fbin))
+ac dec 20 0.01 1g
+let vx = (v(o1p) - v(o1n))/2
+set pv = $curplot
+alter @vmainp[acmag] = 0
+alter @vmainn[acmag] = 0
+alter @imainp[acmag] = 1
+alter @imainn[acmag] = 1
+alter @imainn[acphase] = 180
+ac dec 20 0.01 1g
+let ix = (i(vmainp) - i(vmainn))/2
+let l = ({$pv}.vx - ix)/(1 - {$pv}.vx + ix)
 let lr = real(l)
 let li = imag(l)
 wrdata loops_main.dat lr li
-alter @vmainp[acmag] = 0
-alter @vmainn[acmag] = 0
+alter @imainp[acmag] = 0
+alter @imainn[acmag] = 0
 
 * first-stage common-mode feedback
 alter @vcmfb[acmag] = 1
-ac dec 20 1 1g
-let l = -v(cmo)/v(cmi_fc)
+ac dec 20 0.01 1g
+let vx = v(cmo)
+set pv = $curplot
+alter @vcmfb[acmag] = 0
+alter @icmfb[acmag] = 1
+ac dec 20 0.01 1g
+let l = ({$pv}.vx - i(vcmfb))/(1 - {$pv}.vx + i(vcmfb))
 let lr = real(l)
 let li = imag(l)
 wrdata loops_cmfb.dat lr li
-alter @vcmfb[acmag] = 0
+alter @icmfb[acmag] = 0
 
 * one common-mode control per filter node
 alter @vfcm1[acmag] = 1
-ac dec 20 1 1g
-let l = -v(cmo1)/v(cmi1)
+ac dec 20 0.01 1g
+let vx = v(cmo1)
+set pv = $curplot
+alter @vfcm1[acmag] = 0
+alter @ifcm1[acmag] = 1
+ac dec 20 0.01 1g
+let l = ({$pv}.vx - i(vfcm1))/(1 - {$pv}.vx + i(vfcm1))
 let lr = real(l)
 let li = imag(l)
 wrdata loops_fcm1.dat lr li
-alter @vfcm1[acmag] = 0
+alter @ifcm1[acmag] = 0
+
 alter @vfcm2[acmag] = 1
-ac dec 20 1 1g
-let l = -v(cmo2)/v(cmi2)
+ac dec 20 0.01 1g
+let vx = v(cmo2)
+set pv = $curplot
+alter @vfcm2[acmag] = 0
+alter @ifcm2[acmag] = 1
+ac dec 20 0.01 1g
+let l = ({$pv}.vx - i(vfcm2))/(1 - {$pv}.vx + i(vfcm2))
 let lr = real(l)
 let li = imag(l)
 wrdata loops_fcm2.dat lr li

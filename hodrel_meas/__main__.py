@@ -22,16 +22,23 @@ def main(argv=None, environ=None):
         if not Path(folder).is_dir():
             raise MeasurementError(f"SIGNOFF_DIR={folder} is not a folder")
         figures = BENCHES[bench](Path(folder), environ)
+        unmeasured = {name: value for name, value in figures.items() if isinstance(value, MeasurementError)}
         for name, value in figures.items():
-            if not math.isfinite(value):
+            if name not in unmeasured and not math.isfinite(value):
                 raise MeasurementError(f"{name} came out as {value}")
+        if len(unmeasured) == len(figures):
+            raise MeasurementError("no figure could be measured: " + "; ".join(map(str, unmeasured.values())))
     except MeasurementError as error:
         print(f"hodrel_meas {bench}: {error}", file=sys.stderr)
         return 1
 
-    # print only once every figure is known, so a failed bench prints none
+    # print only once every figure is known, so a failed bench prints none; a figure that a bench
+    # reports as unmeasured is left out, so that its row fails for want of a value
+    for name, error in unmeasured.items():
+        print(f"hodrel_meas {bench}: {name} not measured: {error}", file=sys.stderr)
     for name, value in figures.items():
-        print(f"{name} = {float(value):.9g}")
+        if name not in unmeasured:
+            print(f"{name} = {float(value):.9g}")
     return 0
 
 

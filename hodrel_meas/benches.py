@@ -111,20 +111,33 @@ def loop_gain(path):
     return table.scale, table["lr"] + 1j * table["li"]
 
 
-def loops(folder, environ):
-    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
-    buffers = [phase_margin(*loop_gain(folder / name)) for name in ("loops_buf_cm.dat", "loops_buf_dm.dat")]
-    main_frequency, main_loop = loop_gain(folder / "loops_main.dat")
+def measured(compute):
+    """A figure, or the MeasurementError that kept it from being measured."""
+    try:
+        return compute()
+    except MeasurementError as error:
+        return error
 
-    fcm_files = sorted(folder.glob("loops_fcm*.dat"))
-    if not fcm_files:
+
+def filter_margin(folder):
+    paths = sorted(folder.glob("loops_fcm*.dat"))
+    if not paths:
         raise MeasurementError(f"{folder}: no loops_fcm*.dat file")
+    return min(phase_margin(*loop_gain(path)) for path in paths)
+
+
+def loops(folder, environ):
+    # a static chopper off its rail voids every loop, so that check stops the bench
+    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
+
+    # each loop is measured on its own, so one that cannot be read leaves the others standing
+    buffers = ("loops_buf_cm.dat", "loops_buf_dm.dat")
     return {
-        "buf_pm_deg": min(buffers),
-        "main_pm_deg": phase_margin(main_frequency, main_loop),
-        "main_dc_db": dc_gain_db(main_loop),
-        "cmfb_pm_deg": phase_margin(*loop_gain(folder / "loops_cmfb.dat")),
-        "fcm_pm_deg": min(phase_margin(*loop_gain(path)) for path in fcm_files),
+        "buf_pm_deg": measured(lambda: min(phase_margin(*loop_gain(folder / name)) for name in buffers)),
+        "main_pm_deg": measured(lambda: phase_margin(*loop_gain(folder / "loops_main.dat"))),
+        "main_dc_db": measured(lambda: dc_gain_db(loop_gain(folder / "loops_main.dat")[1])),
+        "cmfb_pm_deg": measured(lambda: phase_margin(*loop_gain(folder / "loops_cmfb.dat"))),
+        "fcm_pm_deg": measured(lambda: filter_margin(folder)),
     }
 
 

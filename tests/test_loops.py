@@ -104,17 +104,27 @@ def test_loops_bench_takes_the_lowest_filter_margin(tmp_path, fcm):
     assert figures["fcm_pm_deg"] == pytest.approx(exact_margin(100.0, 1e3, 2e6), abs=0.3)
 
 
-def test_loops_bench_without_filter_loops_fails(tmp_path):
-    loops_folder(tmp_path, fcm=())
-    with pytest.raises(MeasurementError, match="no loops_fcm"):
-        loops(tmp_path, VDD)
+def test_loops_bench_without_filter_loops_fails_that_figure(tmp_path):
+    figures = loops(loops_folder(tmp_path, fcm=()), VDD)
+    assert isinstance(figures["fcm_pm_deg"], MeasurementError)
+    assert "no loops_fcm" in str(figures["fcm_pm_deg"])
+    assert figures["buf_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 5e6), abs=0.3)
 
 
-def test_loops_bench_with_a_bad_filter_loop_fails(tmp_path):
+def test_loops_bench_with_a_bad_filter_loop_fails_that_figure(tmp_path):
     loops_folder(tmp_path)
     (tmp_path / "loops_fcm2.dat").write_text(" frequency lr li\n")
-    with pytest.raises(MeasurementError, match="no data rows"):
-        loops(tmp_path, VDD)
+    figures = loops(tmp_path, VDD)
+    assert "no data rows" in str(figures["fcm_pm_deg"])
+    assert not isinstance(figures["cmfb_pm_deg"], MeasurementError)
+
+
+def test_loops_bench_with_a_wrong_sign_loop_fails_only_that_figure(tmp_path):
+    loops_folder(tmp_path)
+    loop_file(tmp_path / "loops_cmfb.dat", FREQUENCY, -two_pole(FREQUENCY, 300.0, 1e3, 1e6))
+    figures = loops(tmp_path, VDD)
+    assert "check its sign" in str(figures["cmfb_pm_deg"])
+    assert figures["main_dc_db"] == pytest.approx(80.0, abs=0.05)
 
 
 def test_loops_bench_with_a_gate_off_the_rails_fails(tmp_path):

@@ -76,3 +76,24 @@ def test_module_run_end_to_end(tmp_path):
 def test_module_run_without_a_folder_exits_1():
     result = run_module(None)
     assert (result.returncode, result.stdout) == (1, "")
+
+
+def test_an_unmeasured_figure_is_left_out_and_named(tmp_path, capsys):
+    from test_loops import FREQUENCY, loops_folder
+    from synth import loop_file, two_pole
+    loops_folder(tmp_path)
+    loop_file(tmp_path / "loops_cmfb.dat", FREQUENCY, -two_pole(FREQUENCY, 300.0, 1e3, 1e6))
+    assert entry.main(["loops"], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}) == 0
+    captured = capsys.readouterr()
+    printed = figures(captured.out)
+    assert set(printed) == {"buf_pm_deg", "main_pm_deg", "main_dc_db", "fcm_pm_deg"}
+    assert "cmfb_pm_deg not measured" in captured.err
+
+
+def test_a_bench_with_no_figure_measured_fails(tmp_path, capsys):
+    from test_loops import loops_folder
+    loops_folder(tmp_path)
+    for path in tmp_path.glob("loops_*.dat"):
+        path.write_text(" frequency lr li\n")
+    assert entry.main(["loops"], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}) == 1
+    assert capsys.readouterr().out == ""
