@@ -21,16 +21,16 @@ xdut vdd vss clk rst_n chop_en boost_en ph bst clkgen
 cph ph 0 30f
 cbst bst 0 50f
 
-* the kit cells carry no junction areas, so their internal nodes are nearly
-* capacitance-free and trapezoidal integration rings there until a master latch
-* flips on a clock edge; gear integration damps it
-.option method=gear
+* the kit cells carry no junction areas, so their internal nodes hold far less
+* charge than the default chgtol of 10 fC. With default tolerances the step
+* control passes over clock edges and the flops lose or miss data.
+.option reltol=1e-4 chgtol=1e-18
 
 .control
 set num_threads=1
 save v(ph) v(bst) v(vdd)
 
-tran 2n 190u 0 2n
+tran 2n 190u
 
 let vtop = -1
 meas tran vtop avg v(vdd) from=5u to=10u

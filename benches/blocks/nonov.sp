@@ -1,34 +1,115 @@
-nonov dead time and edges with chopper-gate loads
+nonov testbench: dead times, overlap and edges at the chopper gates
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
-vph ph_s 0 pulse(0 {vdd} 1u 10n 10n 6.24u 12.5u)
-rph ph_s ph 1k
+
+* PH from clkgen at 80 kHz through 1 kohm with 10 ns edges, phase 1 first
+vph phs 0 pulse(0 {vdd} 5u 10n 10n 6.24u 12.5u)
+rph phs ph 1k
+
 xdut vdd vss ph p1 p1b p2 p2b nonov
-c1 p1 0 300f
-c2 p1b 0 300f
-c3 p2 0 300f
-c4 p2b 0 300f
+
+* gates of the choppers and their wiring
+cp1 p1 0 300f
+cp1b p1b 0 300f
+cp2 p2 0 300f
+cp2b p2b 0 300f
 
 .control
 set num_threads=1
-tran 0.1n 27u
-let half = {vdd}/2
-meas tran t2f when v(p2)=half fall=1 td=12u
-meas tran t1r when v(p1)=half rise=1 td=12u
-meas tran t1f when v(p1)=half fall=1 td=12u
-meas tran t2r when v(p2)=half rise=1 td=12u
-meas tran t10 when v(p1)=0.1*{vdd} rise=1 td=12u
-meas tran t90 when v(p1)=0.9*{vdd} rise=1 td=12u
+save v(vdd) v(ph) v(p1) v(p1b) v(p2) v(p2b) i(vdd)
 
-* overlap shows up as both phases above half supply at once
-let both = v(p1) gt half and v(p2) gt half
-meas tran overlap max both from=2u to=27u
-let dead_21_ns = (t1r - t2f)*1e9
-let dead_12_ns = (t2r - t1f)*1e9
-let edge_ns = (t90 - t10)*1e9
-let overlap_v = overlap
-print dead_21_ns dead_12_ns edge_ns overlap_v
+tran 0.1n 32u
+
+let top = -1
+meas tran top avg v(vdd) from=3u to=4.5u
+let half = top/2
+let lo = 0.1*top
+let hi = 0.9*top
+
+* levels in phase 1 before the first edge
+let p1_ph1 = -1
+let p2_ph1 = -1
+meas tran p1_ph1 avg v(p1) from=3u to=4.5u
+meas tran p2_ph1 avg v(p2) from=3u to=4.5u
+
+* second cycle: phase 1 to 2 at 17.5 us and back at 23.75 us
+let f1 = -1
+let r2 = -1
+let f2 = -1
+let r1 = -1
+meas tran f1 when v(p1)=half fall=1 td=15u
+meas tran r2 when v(p2)=half rise=1 td=15u
+meas tran f2 when v(p2)=half fall=1 td=15u
+meas tran r1 when v(p1)=half rise=1 td=15u
+
+* complementary gates of one transmission gate
+let r1b = -1
+let f1b = -1
+meas tran r1b when v(p1b)=half rise=1 td=15u
+meas tran f1b when v(p1b)=half fall=1 td=15u
+
+* 10 to 90 % edges of every output
+let e1 = -1
+let e2 = -1
+let e3 = -1
+let e4 = -1
+let e5 = -1
+let e6 = -1
+let e7 = -1
+let e8 = -1
+meas tran e1 trig v(p1) val=lo rise=1 td=15u targ v(p1) val=hi rise=1 td=15u
+meas tran e2 trig v(p1) val=hi fall=1 td=15u targ v(p1) val=lo fall=1 td=15u
+meas tran e3 trig v(p2) val=lo rise=1 td=15u targ v(p2) val=hi rise=1 td=15u
+meas tran e4 trig v(p2) val=hi fall=1 td=15u targ v(p2) val=lo fall=1 td=15u
+meas tran e5 trig v(p1b) val=lo rise=1 td=15u targ v(p1b) val=hi rise=1 td=15u
+meas tran e6 trig v(p1b) val=hi fall=1 td=15u targ v(p1b) val=lo fall=1 td=15u
+meas tran e7 trig v(p2b) val=lo rise=1 td=15u targ v(p2b) val=hi rise=1 td=15u
+meas tran e8 trig v(p2b) val=hi fall=1 td=15u targ v(p2b) val=lo fall=1 td=15u
+
+* overlap as the highest level that P1 and P2 reach together, and the lowest of P1B and P2B together
+* after power-up
+let running = time gt 2u
+let both_n = running*(v(p1) + v(p2) - abs(v(p1) - v(p2)))/2
+let both_p = running*(top - (v(p1b) + v(p2b) + abs(v(p1b) - v(p2b)))/2)
+let iavg = 0
+meas tran iavg avg i(vdd) from=7u to=32u
+
+if top < 0 or p1_ph1 < 0 or p2_ph1 < 0 or f1 < 0 or r2 < 0 or f2 < 0 or r1 < 0 or r1b < 0 or f1b < 0 or iavg >= 0
+  echo "error: a nonov measurement failed"
+  quit 1
+end
+if e1 < 0 or e2 < 0 or e3 < 0 or e4 < 0 or e5 < 0 or e6 < 0 or e7 < 0 or e8 < 0
+  echo "error: a nonov edge measurement failed"
+  quit 1
+end
+
+let dead_12_ns = 1e9*(r2 - f1)
+let dead_21_ns = 1e9*(r1 - f2)
+let dead_min_ns = dead_12_ns
+let dead_max_ns = dead_21_ns
+if dead_21_ns < dead_12_ns
+  let dead_min_ns = dead_21_ns
+  let dead_max_ns = dead_12_ns
+end
+let edges = vector(8)
+let edges[0] = e1
+let edges[1] = e2
+let edges[2] = e3
+let edges[3] = e4
+let edges[4] = e5
+let edges[5] = e6
+let edges[6] = e7
+let edges[7] = e8
+let edge_max_ns = 1e9*vecmax(edges)
+let skew_1_ns = 1e9*abs(r1b - f1)
+let skew_2_ns = 1e9*abs(f1b - r1)
+let overlap_v = vecmax(both_n)
+let overlap_b_v = vecmax(both_p)
+let phase1_p1_v = p1_ph1
+let phase1_p2_v = p2_ph1
+let idd_ua = -1e6*iavg
+print dead_12_ns dead_21_ns dead_min_ns dead_max_ns edge_max_ns skew_1_ns skew_2_ns overlap_v overlap_b_v phase1_p1_v phase1_p2_v idd_ua
 .endc
 
 .end
