@@ -19,12 +19,14 @@ xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tpp) v(tpn) v(outp) v(outn) v(inp) i(vsensep)
+save v(tpp) v(tpn) v(outp) v(outn) v(inp) i(vsensep) v(xdut.xcore.ph)
 
 tran 50n 1.6m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 wrdata boost_on.dat vin vout
+let ph = v(xdut.xcore.ph)
+wrdata clock.dat ph
 
 alterparam boost=0
 reset

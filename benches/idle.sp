@@ -19,7 +19,7 @@ xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tpp) v(tpn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) i(vdd)
+save v(tpp) v(tpn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) i(vdd) v(xdut.xcore.ph)
 
 tran 50n 1.6m 0 100n
 let vin = v(tpp) - v(tpn)
@@ -27,6 +27,8 @@ let vout = v(outp) - v(outn)
 let vo1 = v(xdut.o1p) - v(xdut.o1n)
 let idd = -i(vdd)
 wrdata idle.dat vin vout vo1 idd
+let ph = v(xdut.xcore.ph)
+wrdata clock.dat ph
 .endc
 
 .end

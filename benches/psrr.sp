@@ -20,11 +20,13 @@ xdut vdd_ramp vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tpp) v(tpn) v(outp) v(outn)
+save v(tpp) v(tpn) v(outp) v(outn) v(xdut.xcore.ph)
 
 tran 50n 1.2m 0 100n
 let vout = v(outp) - v(outn)
 wrdata psrr_tone.dat vout
+let ph = v(xdut.xcore.ph)
+wrdata clock.dat ph
 
 alterparam tone=0
 alterparam signal=1

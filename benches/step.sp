@@ -19,12 +19,14 @@ xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tpp) v(tpn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n)
+save v(tpp) v(tpn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.xcore.ph)
 
 tran 50n 1.6m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 wrdata step_rs75k.dat vin vout
+let ph = v(xdut.xcore.ph)
+wrdata clock.dat ph
 let vout = v(xdut.o1p) - v(xdut.o1n)
 wrdata step_o1.dat vin vout
 

@@ -7,7 +7,7 @@ from .errors import MeasurementError
 from .loops import dc_gain_db, phase_margin
 from .noise import folding_factor, loglog_interp
 from .plateaus import find_plateaus, fit_line, measuring_window, plateau_means
-from .waveform import FCH, chopped_mean, peak_to_peak, tail_mean, tone
+from .waveform import FCH, chopped_mean, clock_errors, peak_to_peak, tail_mean, tone
 from .wrdata import read_table, read_values
 
 PERIODS = 16
@@ -37,6 +37,12 @@ def check_gates(path, vdd, share=RAIL_SHARE):
                 f"a chopper gate is not at a rail: {name} = {value:.4g} V with VDD = {vdd:.4g} V ({path})")
 
 
+def chain_clock(folder, environ):
+    """PH intervals that are not half a chopper period in the chain run that wrote clock.dat."""
+    table = read_table(folder / "clock.dat", "time", ["ph"])
+    return clock_errors(table.scale, table["ph"], environment_float(environ, "SIGNOFF_VDD"))
+
+
 def step_gain(path, periods=PERIODS, settle=SETTLE):
     table = read_table(path, "time", ["vin", "vout"])
     _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, settle)
@@ -52,7 +58,7 @@ def step(folder, environ):
     # the first-stage output of the 75 kohm run splits the gain between the stages
     stage1 = step_gain(folder / "step_o1.dat")
     return {"gain": gain, "gain0": gain0, "gain_loss_pct": 100 * (gain0 - gain) / gain0,
-            "stage1_gain": stage1, "filter_gain": gain / stage1}
+            "stage1_gain": stage1, "filter_gain": gain / stage1, "clock_errors": chain_clock(folder, environ)}
 
 
 def idle(folder, environ, periods=PERIODS, settle=SETTLE):
@@ -73,6 +79,7 @@ def idle(folder, environ, periods=PERIODS, settle=SETTLE):
         "offset_uv": outputs[0] / gain * 1e6,
         "idd_ua": idd * 1e6,
         "ripple_mv": peak_to_peak(time, table["vo1"], start, stop) * 1e3,
+        "clock_errors": chain_clock(folder, environ),
     }
 
 
@@ -83,7 +90,8 @@ def linearity(folder, environ, periods=PERIODS, settle=SETTLE):
     slope, intercept = fit_line(levels, outputs, min_levels=LINEARITY_LEVELS)
     residual = outputs - (slope * levels + intercept)
     full_scale = abs(slope * np.ptp(levels))
-    return {"nl_pct": 100 * np.max(np.abs(residual)) / full_scale, "lin_gain": slope}
+    return {"nl_pct": 100 * np.max(np.abs(residual)) / full_scale, "lin_gain": slope,
+            "clock_errors": chain_clock(folder, environ)}
 
 
 def psrr(folder, environ):
@@ -94,7 +102,7 @@ def psrr(folder, environ):
         raise MeasurementError("psrr_gain.dat carries no 2 kHz input tone, so the gain at 2 kHz is undefined")
     gain = abs(tone(signal.scale, signal["vout"], PSRR_TONE)) / vin
     output = abs(tone(supply.scale, supply["vout"], PSRR_TONE))
-    return {"tone_uv": output / gain * 1e6, "gain_2k": gain}
+    return {"tone_uv": output / gain * 1e6, "gain_2k": gain, "clock_errors": chain_clock(folder, environ)}
 
 
 def noise(folder, environ):
@@ -162,6 +170,7 @@ def boost(folder, environ):
         "cp_pf": input_capacitance(folder / "cp.dat") * 1e12,
         "gain_on": gain_on,
         "gain_off": gain_off,
+        "clock_errors": chain_clock(folder, environ),
     }
 
 

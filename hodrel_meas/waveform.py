@@ -66,3 +66,16 @@ def tone(time, values, frequency, settle=0.5e-3, points_per_period=4000):
     offsets = np.arange(count * points_per_period) * (period / points_per_period)
     samples = np.interp(start + offsets, time, values)
     return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * offsets))
+
+
+def clock_errors(time, phase, vdd, half_period=CHOP_PERIOD / 2, tolerance=50e-9):
+    """Intervals between successive PH edges that are not half a chopper period."""
+    high = phase > vdd / 2
+    edges = np.flatnonzero(high[1:] != high[:-1])
+    if len(edges) < 3:
+        raise MeasurementError(f"PH crosses half the supply {len(edges)} times, so the chopper clock did not run")
+    # interpolate each crossing between the samples either side of it
+    lower, upper = phase[edges], phase[edges + 1]
+    crossing = time[edges] + (vdd / 2 - lower) / (upper - lower) * (time[edges + 1] - time[edges])
+    intervals = np.diff(crossing)
+    return int(np.count_nonzero(np.abs(intervals - half_period) > tolerance))

@@ -82,3 +82,26 @@ def op_file(path, values, scale=("n1", 0.9)):
 def two_pole(frequency, dc_gain, first_pole, second_pole):
     s = 1j * frequency
     return dc_gain / ((1 + s / first_pole) * (1 + s / second_pole))
+
+
+VDD18 = {"SIGNOFF_VDD": "1.8"}
+
+
+def clock_wave(stop=1e-3, half_period=CHOP_PERIOD / 2, start=20e-6, edge=2e-9, vdd=1.8, skip=(), extra=()):
+    """PH as ngspice writes it: edges every half period from start, some left out, some glitches added."""
+    edges = [t for k, t in enumerate(np.arange(start, stop, half_period)) if k not in skip]
+    edges = np.sort(np.concatenate((edges, extra)))
+    time = np.unique(np.concatenate((np.linspace(0, stop, 4001), edges, edges + edge)))
+    level = np.zeros_like(time)
+    for t in edges:
+        level = np.where(time >= t + edge, 1 - level, np.where(time > t, np.nan, level))
+    # ramp each edge linearly between its two samples
+    ramp = np.isnan(level)
+    level[ramp] = np.interp(time[ramp], time[~ramp], level[~ramp])
+    return time, vdd * level
+
+
+def clocked(folder, **wave):
+    time, phase = clock_wave(**wave)
+    write_wrdata(Path(folder) / "clock.dat", ["time", "ph"], [time, phase])
+    return folder

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from hodrel_meas import __main__ as entry
-from synth import step_file
+from synth import clocked, step_file
 
 ROOT = Path(__file__).parent.parent
 
@@ -15,7 +15,7 @@ def step_folder(folder):
     step_file(folder / "step_rs75k.dat", 1980.0)
     step_file(folder / "step_rs0.dat", 2000.0)
     step_file(folder / "step_o1.dat", 495.0)
-    return folder
+    return clocked(folder)
 
 
 def figures(text):
@@ -23,10 +23,11 @@ def figures(text):
 
 
 def test_good_folder_prints_every_figure(tmp_path, capsys):
-    assert entry.main(["step"], {"SIGNOFF_DIR": str(step_folder(tmp_path))}) == 0
+    assert entry.main(["step"], {"SIGNOFF_DIR": str(step_folder(tmp_path)), "SIGNOFF_VDD": "1.8"}) == 0
     printed = figures(capsys.readouterr().out)
     assert printed == pytest.approx({"gain": 1980.0, "gain0": 2000.0, "gain_loss_pct": 1.0,
-                                "stage1_gain": 495.0, "filter_gain": 4.0}, rel=1e-3)
+                                "stage1_gain": 495.0, "filter_gain": 4.0,
+                                "clock_errors": 0.0}, rel=1e-3)
 
 
 @pytest.mark.parametrize("environ", [{}, {"SIGNOFF_DIR": ""}, {"SIGNOFF_DIR": "/nonexistent/hodrel"}])
@@ -63,6 +64,7 @@ def run_module(folder):
     environ = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
     if folder is not None:
         environ["SIGNOFF_DIR"] = str(folder)
+        environ["SIGNOFF_VDD"] = "1.8"
     return subprocess.run([sys.executable, "-m", "hodrel_meas", "step"], cwd=ROOT, env=environ,
                           capture_output=True, text=True, timeout=60)
 

@@ -7,7 +7,7 @@ from hodrel_meas import FCH, MeasurementError
 from hodrel_meas.benches import noise, psrr
 from hodrel_meas.noise import folding_factor
 from hodrel_meas.waveform import tone
-from synth import frequency_file, op_file, square, time_grid, write_wrdata
+from synth import frequency_file, op_file, square, time_grid, write_wrdata, VDD18, clocked
 
 VDD = {"SIGNOFF_VDD": "1.8"}
 
@@ -46,26 +46,26 @@ def psrr_files(folder, output_2k, gain=1900.0, input_2k=10e-6, stop=2.5e-3):
 
 def test_psrr_refers_the_2khz_tone_to_the_input(tmp_path):
     psrr_files(tmp_path, 38e-3)
-    figures = psrr(tmp_path, {})
+    figures = psrr(clocked(tmp_path), VDD18)
     assert figures["gain_2k"] == pytest.approx(1900.0, rel=1e-3)
     assert figures["tone_uv"] == pytest.approx(20.0, rel=1e-3)
 
 
 def test_psrr_of_an_output_without_a_2khz_product(tmp_path):
     psrr_files(tmp_path, 0.0)
-    assert psrr(tmp_path, {})["tone_uv"] < 0.02
+    assert psrr(clocked(tmp_path), VDD18)["tone_uv"] < 0.02
 
 
 def test_psrr_without_an_input_tone_fails(tmp_path):
     psrr_files(tmp_path, 38e-3, input_2k=0.0)
     with pytest.raises(MeasurementError, match="no 2 kHz input tone"):
-        psrr(tmp_path, {})
+        psrr(clocked(tmp_path), VDD18)
 
 
 def test_psrr_with_too_short_a_record_fails(tmp_path):
     psrr_files(tmp_path, 38e-3, stop=0.8e-3)
     with pytest.raises(MeasurementError, match="no whole"):
-        psrr(tmp_path, {})
+        psrr(clocked(tmp_path), VDD18)
 
 
 # noise

@@ -3,7 +3,7 @@ import pytest
 
 from hodrel_meas import MeasurementError
 from hodrel_meas.benches import boost, idle, linearity, startup, step, step_gain
-from synth import plateaus, square, step_file, time_grid, write_wrdata
+from synth import plateaus, square, step_file, time_grid, write_wrdata, VDD18, clocked
 
 
 # step
@@ -30,7 +30,7 @@ def test_step_bench_gain_loss(tmp_path):
     step_file(tmp_path / "step_rs75k.dat", 1980.0)
     step_file(tmp_path / "step_rs0.dat", 2000.0)
     step_file(tmp_path / "step_o1.dat", 495.0)
-    figures = step(tmp_path, {})
+    figures = step(clocked(tmp_path), VDD18)
     assert figures["gain"] == pytest.approx(1980.0, rel=1e-4)
     assert figures["gain0"] == pytest.approx(2000.0, rel=1e-4)
     assert figures["gain_loss_pct"] == pytest.approx(1.0, abs=0.01)
@@ -42,21 +42,21 @@ def test_step_bench_filter_gain_follows_the_first_stage(tmp_path):
     step_file(tmp_path / "step_rs75k.dat", 2000.0)
     step_file(tmp_path / "step_rs0.dat", 2000.0)
     step_file(tmp_path / "step_o1.dat", 1000.0)
-    assert step(tmp_path, {})["filter_gain"] == pytest.approx(2.0, rel=1e-4)
+    assert step(clocked(tmp_path), VDD18)["filter_gain"] == pytest.approx(2.0, rel=1e-4)
 
 
 def test_step_bench_without_the_first_stage_file_fails(tmp_path):
     step_file(tmp_path / "step_rs75k.dat", 2000.0)
     step_file(tmp_path / "step_rs0.dat", 2000.0)
     with pytest.raises(MeasurementError, match="step_o1.dat"):
-        step(tmp_path, {})
+        step(clocked(tmp_path), VDD18)
 
 
 def test_step_bench_gain_loss_sign_follows_the_files(tmp_path):
     step_file(tmp_path / "step_rs75k.dat", 2000.0)
     step_file(tmp_path / "step_rs0.dat", 1980.0)
     step_file(tmp_path / "step_o1.dat", 500.0)
-    assert step(tmp_path, {})["gain_loss_pct"] == pytest.approx(-1.0101, abs=0.01)
+    assert step(clocked(tmp_path), VDD18)["gain_loss_pct"] == pytest.approx(-1.0101, abs=0.01)
 
 
 def test_step_with_short_plateaus_fails(tmp_path):
@@ -74,7 +74,7 @@ def test_step_with_one_level_fails(tmp_path):
 def test_step_bench_without_the_second_file_fails(tmp_path):
     step_file(tmp_path / "step_rs75k.dat", 2000.0)
     with pytest.raises(MeasurementError, match="missing"):
-        step(tmp_path, {})
+        step(clocked(tmp_path), VDD18)
 
 
 # idle
@@ -93,7 +93,7 @@ def idle_file(path, offset_uv, levels=(0.0, 100e-6), gain=2000.0, idd=180e-6, ri
 @pytest.mark.parametrize("offset_uv", [7.0, -12.5])
 def test_idle_figures(tmp_path, offset_uv):
     idle_file(tmp_path / "idle.dat", offset_uv)
-    figures = idle(tmp_path, {})
+    figures = idle(clocked(tmp_path), VDD18)
     assert figures["offset_uv"] == pytest.approx(offset_uv, abs=0.02)
     assert figures["idd_ua"] == pytest.approx(180.0, abs=0.05)
     assert figures["ripple_mv"] == pytest.approx(60.0, abs=0.1)
@@ -102,20 +102,20 @@ def test_idle_figures(tmp_path, offset_uv):
 def test_idle_with_the_plateaus_swapped_fails(tmp_path):
     idle_file(tmp_path / "idle.dat", 7.0, levels=(100e-6, 0.0))
     with pytest.raises(MeasurementError, match="not at zero input"):
-        idle(tmp_path, {})
+        idle(clocked(tmp_path), VDD18)
 
 
 def test_idle_with_negative_supply_current_fails(tmp_path):
     idle_file(tmp_path / "idle.dat", 7.0, idd=-180e-6)
     with pytest.raises(MeasurementError, match="not positive"):
-        idle(tmp_path, {})
+        idle(clocked(tmp_path), VDD18)
 
 
 def test_idle_missing_a_column_fails(tmp_path):
     time, vin, settled = plateaus((0.0, 100e-6), (1e-3, 1e-3))
     write_wrdata(tmp_path / "idle.dat", ["time", "vin", "vout", "idd"], [time, vin, settled, settled])
     with pytest.raises(MeasurementError, match="does not match"):
-        idle(tmp_path, {})
+        idle(clocked(tmp_path), VDD18)
 
 
 # linearity
@@ -135,20 +135,20 @@ def test_linearity_of_a_cubic(tmp_path, cubic):
     h = 100e-6
     expected = 100 * 2.4 * abs(cubic) * h ** 3 / (4 * h * abs(2000 + 3.4 * cubic * h ** 2))
     linearity_file(tmp_path / "linearity.dat", 2000.0, cubic)
-    figures = linearity(tmp_path, {})
+    figures = linearity(clocked(tmp_path), VDD18)
     assert figures["nl_pct"] == pytest.approx(expected, rel=2e-3)
     assert figures["lin_gain"] == pytest.approx(2000 + 3.4 * cubic * h ** 2, rel=1e-4)
 
 
 def test_linearity_of_a_straight_line_is_zero(tmp_path):
     linearity_file(tmp_path / "linearity.dat", 2000.0, 0.0)
-    assert linearity(tmp_path, {})["nl_pct"] < 1e-3
+    assert linearity(clocked(tmp_path), VDD18)["nl_pct"] < 1e-3
 
 
 def test_linearity_with_four_levels_fails(tmp_path):
     linearity_file(tmp_path / "linearity.dat", 2000.0, 0.0, levels=LEVELS[:4])
     with pytest.raises(MeasurementError, match="at least 5"):
-        linearity(tmp_path, {})
+        linearity(clocked(tmp_path), VDD18)
 
 
 # boost
@@ -162,7 +162,7 @@ def test_boost_figures(tmp_path):
     step_file(tmp_path / "boost_on.dat", 2000.0)
     step_file(tmp_path / "boost_off.dat", 1960.0)
     admittance_file(tmp_path / "cp.dat", np.logspace(4, 6, 21), 0.45e-12)
-    figures = boost(tmp_path, {})
+    figures = boost(clocked(tmp_path), VDD18)
     assert figures["loop_gain"] == pytest.approx(0.02, abs=2e-4)
     assert figures["cp_pf"] == pytest.approx(0.45, rel=1e-6)
 
@@ -171,14 +171,14 @@ def test_boost_loop_gain_sign_follows_the_files(tmp_path):
     step_file(tmp_path / "boost_on.dat", 1960.0)
     step_file(tmp_path / "boost_off.dat", 2000.0)
     admittance_file(tmp_path / "cp.dat", np.array([80e3]), 0.45e-12)
-    assert boost(tmp_path, {})["loop_gain"] == pytest.approx(-0.0204, abs=2e-4)
+    assert boost(clocked(tmp_path), VDD18)["loop_gain"] == pytest.approx(-0.0204, abs=2e-4)
 
 
 def test_cp_of_a_single_frequency(tmp_path):
     step_file(tmp_path / "boost_on.dat", 2000.0)
     step_file(tmp_path / "boost_off.dat", 1960.0)
     admittance_file(tmp_path / "cp.dat", np.array([80e3]), 0.6e-12)
-    assert boost(tmp_path, {})["cp_pf"] == pytest.approx(0.6, rel=1e-6)
+    assert boost(clocked(tmp_path), VDD18)["cp_pf"] == pytest.approx(0.6, rel=1e-6)
 
 
 def test_cp_with_the_admittance_sign_swapped_fails(tmp_path):
@@ -186,7 +186,7 @@ def test_cp_with_the_admittance_sign_swapped_fails(tmp_path):
     step_file(tmp_path / "boost_off.dat", 1960.0)
     admittance_file(tmp_path / "cp.dat", np.logspace(4, 6, 21), -0.45e-12)
     with pytest.raises(MeasurementError, match="not positive"):
-        boost(tmp_path, {})
+        boost(clocked(tmp_path), VDD18)
 
 
 def test_cp_far_from_fch_fails(tmp_path):
@@ -194,7 +194,7 @@ def test_cp_far_from_fch_fails(tmp_path):
     step_file(tmp_path / "boost_off.dat", 1960.0)
     admittance_file(tmp_path / "cp.dat", np.array([1e6, 2e6]), 0.45e-12)
     with pytest.raises(MeasurementError, match="nearest"):
-        boost(tmp_path, {})
+        boost(clocked(tmp_path), VDD18)
 
 
 # startup
