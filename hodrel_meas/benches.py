@@ -64,12 +64,14 @@ def step(folder, environ):
 def idle(folder, environ, periods=PERIODS, settle=SETTLE):
     table = read_table(folder / "idle.dat", "time", ["vin", "vout", "vo1", "idd"])
     time = table.scale
-    plateaus, levels, (outputs,) = plateau_means(time, table["vin"], [table["vout"]], periods, settle)
+    plateaus, levels, (outputs, stage1) = plateau_means(time, table["vin"], [table["vout"], table["vo1"]],
+                                                        periods, settle)
 
     # the first plateau must be the zero input, the second gives the gain
     if abs(levels[0]) > 0.01 * abs(levels[1] - levels[0]):
         raise MeasurementError(f"the first plateau is at {levels[0]:.4g} V, not at zero input")
     gain = (outputs[1] - outputs[0]) / (levels[1] - levels[0])
+    gain1 = (stage1[1] - stage1[0]) / (levels[1] - levels[0])
 
     start, stop = measuring_window(plateaus[0], periods, settle)
     idd = chopped_mean(time, table["idd"], stop, periods)
@@ -77,6 +79,7 @@ def idle(folder, environ, periods=PERIODS, settle=SETTLE):
         raise MeasurementError(f"mean supply current is {idd:.4g} A, not positive")
     return {
         "offset_uv": outputs[0] / gain * 1e6,
+        "stage1_offset_uv": stage1[0] / gain1 * 1e6,
         "idd_ua": idd * 1e6,
         "ripple_mv": peak_to_peak(time, table["vo1"], start, stop) * 1e3,
         "clock_errors": chain_clock(folder, environ),

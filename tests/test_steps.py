@@ -79,11 +79,13 @@ def test_step_bench_without_the_second_file_fails(tmp_path):
 
 # idle
 
-def idle_file(path, offset_uv, levels=(0.0, 100e-6), gain=2000.0, idd=180e-6, ripple=(30e-3, 50e-3)):
+def idle_file(path, offset_uv, levels=(0.0, 100e-6), gain=2000.0, idd=180e-6, ripple=(30e-3, 50e-3),
+              stage1_offset_uv=3.0, gain1=500.0):
     time, vin, settled = plateaus(levels, (1e-3, 1e-3))
     vout = gain * (settled + offset_uv * 1e-6) + square(time, 2e-3)
     first = time < 1.1e-3
-    vo1 = 0.8 + np.where(first, square(time, ripple[0]), square(time, ripple[1]))
+    vo1 = gain1 * (settled + stage1_offset_uv * 1e-6)
+    vo1 += np.where(first, square(time, ripple[0]), square(time, ripple[1]))
     # a start-up transient that the measuring window must leave out
     vo1 += 0.3 * np.exp(-time / 20e-6)
     current = idd + square(time, 40e-6)
@@ -95,6 +97,7 @@ def test_idle_figures(tmp_path, offset_uv):
     idle_file(tmp_path / "idle.dat", offset_uv)
     figures = idle(clocked(tmp_path), VDD18)
     assert figures["offset_uv"] == pytest.approx(offset_uv, abs=0.02)
+    assert figures["stage1_offset_uv"] == pytest.approx(3.0, abs=0.05)
     assert figures["idd_ua"] == pytest.approx(180.0, abs=0.05)
     assert figures["ripple_mv"] == pytest.approx(60.0, abs=0.1)
 
@@ -224,3 +227,11 @@ def test_startup_with_too_short_a_record_fails(tmp_path):
                  [np.array([0.0, 1e-3]), np.array([0.0, 2e-6])])
     with pytest.raises(MeasurementError, match="samples"):
         startup(tmp_path, {})
+
+
+@pytest.mark.parametrize("stage1_offset_uv", [-40.0, 250.0])
+def test_idle_first_stage_offset_is_referred_through_its_own_gain(tmp_path, stage1_offset_uv):
+    idle_file(tmp_path / "idle.dat", 5.0, stage1_offset_uv=stage1_offset_uv, gain1=480.0)
+    figures = idle(clocked(tmp_path), VDD18)
+    assert figures["stage1_offset_uv"] == pytest.approx(stage1_offset_uv, abs=0.1)
+    assert figures["offset_uv"] == pytest.approx(5.0, abs=0.02)
