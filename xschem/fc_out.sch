@@ -143,13 +143,13 @@ C {lab_pin.sym} 220 -430 0 1 {name=l101 lab=HN}
 C {lab_pin.sym} 180 -400 0 0 {name=l102 lab=VCN2}
 C {lab_pin.sym} 220 -370 0 1 {name=l103 lab=BN}
 C {lab_pin.sym} 220 -400 0 1 {name=l104 lab=VSS}
-T {loads from the cmfb, 4 uA each} 400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MLP W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {loads from the cmfb, 4 uA each, 256 um2 because X3 turns their mismatch into ripple at O1} 400 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MLP W=32 L=8 nf=2 mult=1 ad=4.64 as=9.28 pd=33.16 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 380 -400 0 0 {name=l106 lab=CMI}
 C {lab_pin.sym} 420 -370 0 1 {name=l107 lab=LP}
 C {lab_pin.sym} 420 -400 0 1 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MLN W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MLN W=32 L=8 nf=2 mult=1 ad=4.64 as=9.28 pd=33.16 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 580 -400 0 0 {name=l110 lab=CMI}
 C {lab_pin.sym} 620 -370 0 1 {name=l111 lab=LN}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 1020 470 0 1 {name=l199 lab=T2}
 C {lab_pin.sym} 980 500 0 0 {name=l200 lab=IB}
 C {lab_pin.sym} 1020 530 0 1 {name=l201 lab=VSS}
 C {lab_pin.sym} 1020 500 0 1 {name=l202 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MCD W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MCD W=32 L=8 nf=2 mult=1 ad=4.64 as=9.28 pd=33.16 ps=66.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l203 lab=VDD}
 C {lab_pin.sym} 1180 500 0 0 {name=l204 lab=CMO}
 C {lab_pin.sym} 1220 530 0 1 {name=l205 lab=CMO}
