@@ -64,3 +64,42 @@ Vdsat 0.176 V), which puts the output common mode 31 mV high (blk_fcout o1cm_v =
 ## Bench parts
 
 The thermopile model with rs = 0 gave zero-valued resistors, which ngspice rejects. Each section is now at least 1 mOhm.
+
+## Parasitic common-mode loop through the feedback-pair tails
+
+The loops bench reads the first stage's common-mode feedback with every other loop closed. In the chain its return
+ratio at the CMO to CMI break starts at -180 degrees (T about -49000 at tt), although the block bench of fc_out alone
+gives +98 dB and 78 to 84 degrees of margin.
+
+Cause: the output common mode reaches the feedback pair through X4, and the cascoded tails of fb_gm carry about 6 nS
+of common-mode conductance into the summing nodes. The summing nodes feed HP, whose impedance is in the gigaohm range,
+so this path is a positive common-mode loop with a gain of about 3 (found by replacing fb_gm's drains with ideal
+current sources, which restores the sign). The CMFB, with a gain near 1e5, holds the closed loop, but the part of
+the circuit outside the CMFB break is unstable on its own, so a phase margin at that break is not a margin in the
+usual sense. Longer tail devices (L = 8 under L = 2 cascodes) halved the tail conductance but did not bring the loop
+below unity. The fix is open: regulated cascodes for the feedback-pair tails, or common-mode control of the class-A
+sinks, which would lower the common-mode impedance at O1. The row stays open, and the measurement leaves the figure
+out rather than read a margin from a loop of the wrong sign at DC.
+
+## Clock divider in the chain transients
+
+The kit's flip-flops double-toggle PH at some clock edges in ngspice at the default tolerances when CLK arrives through
+1 kOhm with 10 ns edges, and at ss_cold almost every half-period is wrong. In a failing step the clock buffer and the
+flip-flop switch within one 2 ns time step: the kit cells carry no junction areas, so their internal charges stay
+below ngspice's charge tolerance. `.option reltol=1e-4 chgtol=1e-18` simulates the divider correctly at every corner
+but makes a chain transient five to eight times slower, more than CI can run. The chain benches therefore record PH
+and count its wrong half-periods (clock_errors), and the row chain_clock holds that count to zero.
+
+## Input capacitance and the boost taps
+
+The boost bench found Cp = 0.059 pF at tt, a tenth of the plan's 0.6 pF, because the pair gates are bootstrapped by
+the buffer loops and X1 is minimal. With taps 12 units from the centre of R2 (k = 10.4) the boost overcompensated:
+gain_loss was -0.73 % and the boost loop gain 0.0103. The taps moved to one unit from the centre (k = 125), which
+gives (500/k) Cb of about 0.7 Cp.
+
+## Noise
+
+The noise bench gave 44.4 nV/rtHz at tt against 40. A .noise run over 78 to 82 kHz attributes about 17 nV/rtHz to each
+of the four NMOS loads of the buffers (13 thermal, 12 flicker) and 11 nV/rtHz to each split signal device of fc_out,
+against 8 nV/rtHz for each pair device. The loads run at 10 uA with W/L = 4, so their gm is 0.76 of the pair's; their
+length cannot grow much because the buffer output sits only 0.25 V above VSS at ss_cold.
