@@ -30,9 +30,10 @@ setplot noise1
 let inoise = inoise_spectrum
 wrdata noise.dat inoise
 
-* contributions integrated from 1 kHz to 1 MHz, for the record
-setplot noise2
-print all
+* device contributions over 4 kHz around fch, which the measurement turns into densities
+noise v(xdut.o1p, xdut.o1n) vnoise lin 5 78k 82k 1
+setplot noise4
+print all > noise_devices.txt
 .endc
 
 .end

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from .benches import BENCHES
+from .benches import BENCHES, LOG
 from .errors import MeasurementError
 
 
@@ -22,6 +22,7 @@ def main(argv=None, environ=None):
         if not Path(folder).is_dir():
             raise MeasurementError(f"SIGNOFF_DIR={folder} is not a folder")
         figures = BENCHES[bench](Path(folder), environ)
+        log = figures.pop(LOG, [])
         unmeasured = {name: value for name, value in figures.items() if isinstance(value, MeasurementError)}
         for name, value in figures.items():
             if name not in unmeasured and not math.isfinite(value):
@@ -39,6 +40,8 @@ def main(argv=None, environ=None):
     for name, value in figures.items():
         if name not in unmeasured:
             print(f"{name} = {float(value):.9g}")
+    for line in log:
+        print(line)
     return 0
 
 

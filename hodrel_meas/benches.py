@@ -5,7 +5,7 @@ import numpy as np
 
 from .errors import MeasurementError
 from .loops import dc_gain_db, phase_margin
-from .noise import folding_factor, loglog_interp
+from .noise import device_contributions, folding_factor, loglog_interp
 from .plateaus import find_plateaus, fit_line, measuring_window, plateau_means
 from .waveform import FCH, chopped_mean, clock_errors, peak_to_peak, tail_mean, tone
 from .wrdata import read_table, read_values
@@ -15,6 +15,9 @@ SETTLE = 0.35e-3
 PSRR_TONE = 2e3
 LINEARITY_LEVELS = 5
 RAIL_SHARE = 0.05
+
+# lines for the log that are not figures
+LOG = "log"
 
 
 def environment_float(environ, name):
@@ -108,13 +111,20 @@ def psrr(folder, environ):
     return {"tone_uv": output / gain * 1e6, "gain_2k": gain, "clock_errors": chain_clock(folder, environ)}
 
 
+NOISE_BAND = 4e3
+
+
 def noise(folder, environ):
     check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
     table = read_table(folder / "noise.dat", "frequency", ["inoise"])
     frequency, psd = table.scale, table["inoise"] ** 2
     en_fch = math.sqrt(loglog_interp(frequency, psd, FCH))
     fold = folding_factor(frequency, psd)
-    return {"en_nv": fold * en_fch * 1e9, "en_fch_nv": en_fch * 1e9, "fold": fold}
+
+    # the ten largest contributions at fch, from the narrow-band run over NOISE_BAND
+    largest = device_contributions(folder / "noise_devices.txt", NOISE_BAND)[:10]
+    log = [f"contribution at fch: {name} {density * 1e9:.3g} nV/rtHz" for name, density in largest]
+    return {"en_nv": fold * en_fch * 1e9, "en_fch_nv": en_fch * 1e9, "fold": fold, LOG: log}
 
 
 def loop_gain(path):

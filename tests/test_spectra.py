@@ -5,9 +5,9 @@ import pytest
 
 from hodrel_meas import FCH, MeasurementError
 from hodrel_meas.benches import noise, psrr
-from hodrel_meas.noise import folding_factor
+from hodrel_meas.noise import device_contributions, folding_factor
 from hodrel_meas.waveform import tone
-from synth import frequency_file, op_file, square, time_grid, write_wrdata, VDD18, clocked
+from synth import VDD18, clocked, frequency_file, op_file, square, time_grid, write_wrdata
 
 VDD = {"SIGNOFF_VDD": "1.8"}
 
@@ -74,10 +74,54 @@ HARMONIC_WEIGHTS = [8 / (math.pi * k) ** 2 for k in (1, 3, 5, 7, 9)]
 FREQUENCY = np.logspace(3, 7, 81)
 
 
-def noise_folder(folder, density, gates=None):
+DEVICES = """inoise_total = 2.000000e-06
+onoise_total = 1.000000e-03
+inoise_total.m.x1.ma.msky130_fd_pr__pfet_01v8_lvt = 6.324555e-07
+inoise_total.m.x1.ma.msky130_fd_pr__pfet_01v8_lvt.1overf = 3.000000e-07
+inoise_total.m.x1.ma.msky130_fd_pr__pfet_01v8_lvt.id = 5.000000e-07
+inoise_total.r.x1.r1.rbody = 1.264911e-06
+onoise_total.r.x1.r1.rbody = 9.000000e-04
+inoise_total.m.x1.mb.msky130_fd_pr__nfet_01v8 = 1.264911e-07
+"""
+
+
+def noise_folder(folder, density, gates=None, devices=DEVICES):
     frequency_file(folder / "noise.dat", ["inoise_spectrum"], FREQUENCY, density)
     op_file(folder / "gates.dat", gates or {"p1": 1.8, "p1b": 0.0, "p2": 1e-4, "p2b": 1.7999})
+    (folder / "noise_devices.txt").write_text(devices)
     return folder
+
+
+def test_device_contributions_are_densities_in_descending_order(tmp_path):
+    (tmp_path / "devices.txt").write_text(DEVICES)
+    found = device_contributions(tmp_path / "devices.txt", 4e3)
+    # 1.264911e-06 V rms over 4 kHz is 20 nV/rtHz, and so on
+    assert [name for name, _ in found] == ["r.x1.r1.rbody", "m.x1.ma.msky130_fd_pr__pfet_01v8_lvt",
+                                           "m.x1.mb.msky130_fd_pr__nfet_01v8"]
+    assert [density for _, density in found] == pytest.approx([20e-9, 10e-9, 2e-9], rel=1e-5)
+
+
+def test_device_contributions_follow_the_bandwidth(tmp_path):
+    (tmp_path / "devices.txt").write_text(DEVICES)
+    assert device_contributions(tmp_path / "devices.txt", 1e3)[0][1] == pytest.approx(40e-9, rel=1e-5)
+
+
+def test_device_contributions_of_a_garbled_file_fail(tmp_path):
+    (tmp_path / "devices.txt").write_text(DEVICES + "v(out) = 3.0\n")
+    with pytest.raises(MeasurementError, match="not an integrated noise value"):
+        device_contributions(tmp_path / "devices.txt", 4e3)
+
+
+def test_device_contributions_without_devices_fail(tmp_path):
+    (tmp_path / "devices.txt").write_text("inoise_total = 2.0e-06\n")
+    with pytest.raises(MeasurementError, match="no device"):
+        device_contributions(tmp_path / "devices.txt", 4e3)
+
+
+def test_noise_logs_the_largest_contributions(tmp_path):
+    figures = noise(noise_folder(tmp_path, np.full(FREQUENCY.size, 20e-9)), VDD)
+    assert figures["log"][0] == "contribution at fch: r.x1.r1.rbody 20 nV/rtHz"
+    assert len(figures["log"]) == 3
 
 
 def test_noise_of_a_white_spectrum(tmp_path):

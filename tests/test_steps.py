@@ -3,7 +3,7 @@ import pytest
 
 from hodrel_meas import MeasurementError
 from hodrel_meas.benches import boost, idle, linearity, startup, step, step_gain
-from synth import plateaus, square, step_file, time_grid, write_wrdata, VDD18, clocked
+from synth import VDD18, clocked, plateaus, square, step_file, time_grid, write_wrdata
 
 
 # step
