@@ -50,14 +50,16 @@ plan added cases 11 to 13, which were checked by simulation on the first circuit
        ff_hot.
      - high
      - Cp from the fe_core operating point and kept small, (500/k) Cb about 0.9 Cp at tt.
-     - step and boost at every corner (boost prints cp_pf). The run with the capacitor corner against the
-       transistor corner is not built yet and stands in the pending list.
+     - step and boost at every corner (boost prints cp_pf). The first circuit gave Cp = 0.059 pF at tt and
+       overcompensated (gain_loss -0.73 %), so the R2 taps moved to one unit from the centre (design notes). The run
+       with the capacitor corner against the transistor corner is not built yet and stands in the pending list.
    * - 6
      - Small NMOS loads lift the buffer noise from 15 to 22 nV/rtHz through their flicker noise.
      - medium
      - Pair devices of 200 um2 or more, NMOS loads of 100 um2 or more, one follower tail at the centre of R1,
        degenerated summing-node sources.
-     - noise at every corner. Its log holds every device's contribution from 1 kHz to 1 MHz.
+     - noise at every corner, with the ten largest device contributions at fch in its log. The NMOS loads of the
+       buffers still dominate (about 17 nV/rtHz each at tt), and the row noise is open.
    * - 7
      - The 2.5 mV (3 sigma) core offset needs about 200 um2 per lvt pair device.
      - medium
