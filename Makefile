@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlist test chain crossings mismatch clean
+.PHONY: all netlist schematics test chain crossings mismatch clean
 
 all: netlist
 
@@ -14,6 +14,11 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+# gmc and fcm are typed out by scripts, which are the sources to edit
+schematics:
+	python3 xschem/gen/gen_gmc.py xschem/gmc.sch
+	python3 xschem/gen/gen_fcm.py xschem/fcm.sch
 
 test:
 	python3 -m pytest -q tests

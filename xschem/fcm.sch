@@ -4,102 +4,110 @@ K {}
 V {}
 S {}
 E {}
-T {bias: 2 uA in, 0.5 uA into the pmos diode, the amplifier tail is twice a cell fold source} -100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MNB W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=IB}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MNP W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 1 {name=l5 lab=PB}
-C {lab_pin.sym} 180 -400 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 220 -370 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 220 -400 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPB W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -370 0 1 {name=l9 lab=PB}
-C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=PB}
-C {lab_pin.sym} 420 -430 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 420 -400 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MAT W=13 L=4 nf=1 mult=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -370 0 1 {name=l13 lab=T}
-C {lab_pin.sym} 580 -400 0 0 {name=l14 lab=PB}
-C {lab_pin.sym} 620 -430 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 620 -400 0 1 {name=l16 lab=VDD}
-T {follower tails about 0.4 uA} 800 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MTP W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 1 {name=l17 lab=AP}
-C {lab_pin.sym} 780 -400 0 0 {name=l18 lab=IB}
-C {lab_pin.sym} 820 -370 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 820 -400 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MTN W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -430 0 1 {name=l21 lab=AN}
-C {lab_pin.sym} 980 -400 0 0 {name=l22 lab=IB}
-C {lab_pin.sym} 1020 -370 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1020 -400 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MTR W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -430 0 1 {name=l25 lab=REF}
-C {lab_pin.sym} 1180 -400 0 0 {name=l26 lab=IB}
-C {lab_pin.sym} 1220 -370 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1220 -400 0 1 {name=l28 lab=VSS}
-T {sense followers and the VCM replica: gates only on the filter node} -100 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MFP W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} -20 -100 0 0 {name=l30 lab=OP}
-C {lab_pin.sym} 20 -70 0 1 {name=l31 lab=AP}
-C {lab_pin.sym} 20 -100 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -100 0 0 {name=MFN W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 180 -100 0 0 {name=l34 lab=ON}
-C {lab_pin.sym} 220 -70 0 1 {name=l35 lab=AN}
-C {lab_pin.sym} 220 -100 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MFR W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 -130 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 380 -100 0 0 {name=l38 lab=VCM}
-C {lab_pin.sym} 420 -70 0 1 {name=l39 lab=REF}
-C {lab_pin.sym} 420 -100 0 1 {name=l40 lab=VSS}
-T {averaging: 2 Mohm a side keeps the follower currents within 25 % at full scale} 600 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -100 0 0 {name=RA[29:0] W=0.5 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -130 0 1 {name=l41 lab=AP,RA[1:29]}
-C {lab_pin.sym} 600 -70 0 1 {name=l42 lab=RA[1:29],M}
-C {lab_pin.sym} 580 -100 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 -100 0 0 {name=RB[29:0] W=0.5 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -130 0 1 {name=l44 lab=AN,RB[1:29]}
-C {lab_pin.sym} 800 -70 0 1 {name=l45 lab=RB[1:29],M}
-C {lab_pin.sym} 780 -100 0 0 {name=l46 lab=VSS}
-T {error pair: well on the tail, CMO is a diode of a cell sink size} -100 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MA1 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l47 lab=DA}
-C {lab_pin.sym} -20 200 0 0 {name=l48 lab=M}
-C {lab_pin.sym} 20 170 0 1 {name=l49 lab=T}
-C {lab_pin.sym} 20 200 0 1 {name=l50 lab=T}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MA2 W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 230 0 1 {name=l51 lab=CMO}
-C {lab_pin.sym} 180 200 0 0 {name=l52 lab=REF}
-C {lab_pin.sym} 220 170 0 1 {name=l53 lab=T}
-C {lab_pin.sym} 220 200 0 1 {name=l54 lab=T}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MDA W=2 L=8 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l55 lab=DA}
-C {lab_pin.sym} 380 200 0 0 {name=l56 lab=DA}
-C {lab_pin.sym} 420 230 0 1 {name=l57 lab=VSS}
-C {lab_pin.sym} 420 200 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MDO W=2 L=8 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l59 lab=CMO}
-C {lab_pin.sym} 580 200 0 0 {name=l60 lab=CMO}
-C {lab_pin.sym} 620 230 0 1 {name=l61 lab=VSS}
-C {lab_pin.sym} 620 200 0 1 {name=l62 lab=VSS}
-T {cell tail replica: MDO carries fold minus tail current, as a cell sink does at balance} 800 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MBL W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l63 lab=CMO}
-C {lab_pin.sym} 780 200 0 0 {name=l64 lab=IB}
-C {lab_pin.sym} 820 230 0 1 {name=l65 lab=VSS}
-C {lab_pin.sym} 820 200 0 1 {name=l66 lab=VSS}
-T {estimated wiring, the cmo route reaches every cell on the node} -100 340 0 0 0.3 0.3 {}
-C {capa.sym} 0 500 0 0 {name=CWM value=10f m=1}
-C {lab_pin.sym} 0 470 0 1 {name=l67 lab=M}
-C {lab_pin.sym} 0 530 0 1 {name=l68 lab=VSS}
-C {capa.sym} 200 500 0 0 {name=CWO value=50f m=1}
-C {lab_pin.sym} 200 470 0 1 {name=l69 lab=CMO}
-C {lab_pin.sym} 200 530 0 1 {name=l70 lab=VSS}
+T {typed out by xschem/gen/gen_fcm.py; change the script, not this file} -400 -560 0 0 0.3 0.3 {}
+T {bias: 2 uA in, 0.55 uA into the pf diode, a copy of the cell fold stacks} -100 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MNB W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=IB}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=IB}
+C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MNF W=4 L=16 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -630 0 1 {name=l5 lab=PF}
+C {lab_pin.sym} 180 -600 0 0 {name=l6 lab=IB}
+C {lab_pin.sym} 220 -570 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 -600 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MPF[2:0] W=12 L=20 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -570 0 1 {name=l9 lab=XF[1:2],PF}
+C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=PF}
+C {lab_pin.sym} 420 -630 0 1 {name=l11 lab=VDD,XF[1:2]}
+C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=VDD}
+T {amplifier tail: 6 cell fold sources} 600 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MAT[17:0] W=12 L=20 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -570 0 1 {name=l13 lab=XA[1],XA[2],T,XA[3],XA[4],T,XA[5],XA[6],T,XA[7],XA[8],T,XA[9],XA[10],T,XA[11],XA[12],T}
+C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=PF}
+C {lab_pin.sym} 620 -630 0 1 {name=l15 lab=VDD,XA[1],XA[2],VDD,XA[3],XA[4],VDD,XA[5],XA[6],VDD,XA[7],XA[8],VDD,XA[9],XA[10],VDD,XA[11],XA[12]}
+C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=VDD}
+T {follower tails about 0.4 uA} -100 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MTP W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l17 lab=AP}
+C {lab_pin.sym} -20 -300 0 0 {name=l18 lab=IB}
+C {lab_pin.sym} 20 -270 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 20 -300 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MTN W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 1 {name=l21 lab=AN}
+C {lab_pin.sym} 180 -300 0 0 {name=l22 lab=IB}
+C {lab_pin.sym} 220 -270 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 220 -300 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MTR W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l25 lab=REF}
+C {lab_pin.sym} 380 -300 0 0 {name=l26 lab=IB}
+C {lab_pin.sym} 420 -270 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 420 -300 0 1 {name=l28 lab=VSS}
+T {sense followers and the VCM replica: gates only on the filter node} -100 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MFP W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l30 lab=OP}
+C {lab_pin.sym} 20 30 0 1 {name=l31 lab=AP}
+C {lab_pin.sym} 20 0 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MFN W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 180 0 0 0 {name=l34 lab=ON}
+C {lab_pin.sym} 220 30 0 1 {name=l35 lab=AN}
+C {lab_pin.sym} 220 0 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MFR W=20 L=1 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l38 lab=VCM}
+C {lab_pin.sym} 420 30 0 1 {name=l39 lab=REF}
+C {lab_pin.sym} 420 0 0 1 {name=l40 lab=VSS}
+T {averaging: 2 Mohm a side keeps the follower currents within 25 % at full scale} 600 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RA[29:0] W=0.5 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -30 0 1 {name=l41 lab=AP,RA[1:29]}
+C {lab_pin.sym} 600 30 0 1 {name=l42 lab=RA[1:29],M}
+C {lab_pin.sym} 580 0 0 0 {name=l43 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=RB[29:0] W=0.5 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -30 0 1 {name=l44 lab=AN,RB[1:29]}
+C {lab_pin.sym} 800 30 0 1 {name=l45 lab=RB[1:29],M}
+C {lab_pin.sym} 780 0 0 0 {name=l46 lab=VSS}
+T {error pair: well on the tail, CMO is a diode of 3 cell sinks} -100 140 0 0 0.3 0.3 {}
+T {the pair runs in strong inversion so that the loop crosses below the pole at CMI} -100 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MA1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l47 lab=DA}
+C {lab_pin.sym} -20 300 0 0 {name=l48 lab=M}
+C {lab_pin.sym} 20 270 0 1 {name=l49 lab=T}
+C {lab_pin.sym} 20 300 0 1 {name=l50 lab=T}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MA2 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 330 0 1 {name=l51 lab=CMO}
+C {lab_pin.sym} 180 300 0 0 {name=l52 lab=REF}
+C {lab_pin.sym} 220 270 0 1 {name=l53 lab=T}
+C {lab_pin.sym} 220 300 0 1 {name=l54 lab=T}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MDA[8:0] W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l55 lab=DA,XDA[1],XDA[2],DA,XDA[3],XDA[4],DA,XDA[5],XDA[6]}
+C {lab_pin.sym} 380 300 0 0 {name=l56 lab=DA}
+C {lab_pin.sym} 420 330 0 1 {name=l57 lab=XDA[1],XDA[2],VSS,XDA[3],XDA[4],VSS,XDA[5],XDA[6],VSS}
+C {lab_pin.sym} 420 300 0 1 {name=l58 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MDO[8:0] W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l59 lab=CMO,XDO[1],XDO[2],CMO,XDO[3],XDO[4],CMO,XDO[5],XDO[6]}
+C {lab_pin.sym} 580 300 0 0 {name=l60 lab=CMO}
+C {lab_pin.sym} 620 330 0 1 {name=l61 lab=XDO[1],XDO[2],VSS,XDO[3],XDO[4],VSS,XDO[5],XDO[6],VSS}
+C {lab_pin.sym} 620 300 0 1 {name=l62 lab=VSS}
+T {cell tail replicas on both sides: MDO carries fold minus tail current of 3 cells, as their sinks do at balance} 800 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MBA[8:0] W=7.5 L=20 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l63 lab=DA,XBA[1],XBA[2],DA,XBA[3],XBA[4],DA,XBA[5],XBA[6]}
+C {lab_pin.sym} 780 300 0 0 {name=l64 lab=IB}
+C {lab_pin.sym} 820 330 0 1 {name=l65 lab=XBA[1],XBA[2],VSS,XBA[3],XBA[4],VSS,XBA[5],XBA[6],VSS}
+C {lab_pin.sym} 820 300 0 1 {name=l66 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MBL[8:0] W=7.5 L=20 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l67 lab=CMO,XBL[1],XBL[2],CMO,XBL[3],XBL[4],CMO,XBL[5],XBL[6]}
+C {lab_pin.sym} 980 300 0 0 {name=l68 lab=IB}
+C {lab_pin.sym} 1020 330 0 1 {name=l69 lab=XBL[1],XBL[2],VSS,XBL[3],XBL[4],VSS,XBL[5],XBL[6],VSS}
+C {lab_pin.sym} 1020 300 0 1 {name=l70 lab=VSS}
+T {estimated wiring, the cmo route reaches every cell on the node} -100 440 0 0 0.3 0.3 {}
+C {capa.sym} 0 600 0 0 {name=CWM value=10f m=1}
+C {lab_pin.sym} 0 570 0 1 {name=l71 lab=M}
+C {lab_pin.sym} 0 630 0 1 {name=l72 lab=VSS}
+C {capa.sym} 200 600 0 0 {name=CWO value=50f m=1}
+C {lab_pin.sym} 200 570 0 1 {name=l73 lab=CMO}
+C {lab_pin.sym} 200 630 0 1 {name=l74 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=OP}

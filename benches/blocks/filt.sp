@@ -38,6 +38,7 @@ op
 let outcm_v = (v(outp) + v(outn))/2
 let n1cm_v = (v(xf.n1p) + v(xf.n1n))/2
 let idd_ua = -i(vdd)*1e6
+let vos = v(outp) - v(outn)
 set pop = $curplot
 
 dc vdm -0.01 0.01 0.01
@@ -113,6 +114,8 @@ let outcm_v = {$pop}.outcm_v
 let n1cm_v = {$pop}.n1cm_v
 let idd_ua = {$pop}.idd_ua
 let gain_dc = {$pdc}.gdc
+* inputs at VCM: output offset referred to the input through the DC gain
+let filt_offset_mv = 1e3*{$pop}.vos/gain_dc
 let gain_fs = {$pfs}.gfs
 let f0_khz = {$pac}.f3/1e3
 let att_80k_db = {$pac}.att
@@ -124,7 +127,7 @@ if pm[0] < -900 or pm[1] < -900 or f0_khz <= 0
   echo "error: a filt measurement failed"
   quit 1
 end
-print outcm_v n1cm_v gain_dc gain_fs f0_khz att_80k_db idd_ua fcm1_pm_deg fcm2_pm_deg fcm1_ugf_khz fcm2_ugf_khz
+print outcm_v n1cm_v gain_dc filt_offset_mv gain_fs f0_khz att_80k_db idd_ua fcm1_pm_deg fcm2_pm_deg fcm1_ugf_khz fcm2_ugf_khz
 .endc
 
 .end

@@ -52,6 +52,7 @@ let res[0] = (idiff[2] - idiff[0])/0.8
 op
 let res[1] = v(cmi)
 let res[2] = v(cmo)
+let res[4] = i(vop) - i(von)
 
 dc vs 0.79 0.81 0.01
 let res[3] = (v(cmo)[2] - v(cmo)[0])/0.02
@@ -65,12 +66,14 @@ let cmi_v = res[1]
 let cmo_v = res[2]
 let fcm_gain = res[3]
 let cm_err_mv = 1e3*(cmi_v - cmo_v)/fcm_gain
+* inputs equal: differential output current referred to the input through gm
+let gm_offset_mv = 1e3*res[4]/gm_cm[1]
 
 if gm_us < 0.1 or gm_us > 5 or fcm_gain < 0.01
   echo "error: gmc or fcm measurement out of range"
   quit 1
 end
-print gm_us gm_cm06_us gm_cm10_us gm_span_pct gm_fs_pct cmi_v cmo_v fcm_gain cm_err_mv
+print gm_us gm_cm06_us gm_cm10_us gm_span_pct gm_fs_pct cmi_v cmo_v fcm_gain cm_err_mv gm_offset_mv
 .endc
 
 .end

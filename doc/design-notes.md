@@ -103,3 +103,22 @@ The noise bench gave 44.4 nV/rtHz at tt against 40. A .noise run over 78 to 82 k
 of the four NMOS loads of the buffers (13 thermal, 12 flicker) and 11 nV/rtHz to each split signal device of fc_out,
 against 8 nV/rtHz for each pair device. The loads run at 10 uA with W/L = 4, so their gm is 0.76 of the pair's; their
 length cannot grow much because the buffer output sits only 0.25 V above VSS at ss_cold.
+
+## Filter offset
+
+With mismatch, the chain's offset reached -45 to +827 uV at tt and the filter's own input-referred offset had a sigma
+of 16 mV (blk_filt, 10 samples). The filter follows the demodulator, so its offset is not chopped.
+
+Cause: each gm cell had gm = 0.5 uS and about 1.5 uA of bias, so a current source's threshold mismatch entered as
+gm_source x dVt / gm_cell. The W6 L4 fold sources alone gave about 17 mV per side.
+
+Fix: every current source of the cell became three long devices in series (L = 20 um), so that gm x dVt falls as 1/L
+at the same current, and the common-mode control was rebuilt from the cells' own unit stacks. The sigma is 1.84 mV
+(blk_filt, 10 samples at tt), and the filter draws 27.7 uA instead of 14.9 uA. Smaller failures on the way:
+
+- A W1 L4 mirror for the fold bias came out 20 % low, which left the sinks with no more current than the full-scale
+  signal and drove gain_fs to 6.2. The mirror became W4 L16.
+- A single wide copy of four unit stacks came out 2 % off the units (another model bin) and moved the common mode by
+  37 mV. Every copy is now built from the unit stacks themselves.
+- A weak-inversion error pair in the common-mode control crossed above the CMI pole with 26 degrees of margin. An lvt
+  W1 L4 pair in strong inversion gives 63 to 67 degrees.
