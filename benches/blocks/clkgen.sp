@@ -21,14 +21,9 @@ xdut vdd vss clk rst_n chop_en boost_en ph bst clkgen
 cph ph 0 30f
 cbst bst 0 50f
 
-* the kit cells carry no junction areas, so their internal nodes hold far less
-* charge than the default chgtol of 10 fC. With default tolerances the step
-* control passes over clock edges and the flops lose or miss data.
-.option reltol=1e-4 chgtol=1e-18
-
 .control
 set num_threads=1
-save v(ph) v(bst) v(vdd)
+save v(ph) v(bst) v(vdd) v(clk)
 
 tran 2n 190u
 
@@ -62,6 +57,23 @@ meas tran bst_off max v(bst) from=150u to=160u
 meas tran bst_back min v(bst) from=180u to=190u
 meas tran bst_fall when v(bst)=half fall=1 td=130u
 
+* edge counts: one ph edge at each clk rise while running, none once chop_en is low,
+* and two bst edges after the first rise
+let n = length(time)
+let t = time[1,n-1]
+let run = (t gt 30u) and (t lt 100u)
+let off = (t gt 120u) and (t lt 190u)
+let clk_up = v(clk) gt half
+let ph_up = v(ph) gt half
+let bst_up = v(bst) gt half
+let clk_rise = (clk_up[1,n-1] - clk_up[0,n-2]) gt 0
+let ph_edge = abs(ph_up[1,n-1] - ph_up[0,n-2])
+let bst_edge = abs(bst_up[1,n-1] - bst_up[0,n-2])
+let clk_rises = mean(clk_rise*run)*(n-1)
+let ph_edges = mean(ph_edge*run)*(n-1)
+let ph_edges_off = mean(ph_edge*off)*(n-1)
+let bst_edges = mean(bst_edge*(t gt 30u))*(n-1)
+
 if vtop < 0 or r3 < 0 or r4 < 0 or f3 < 0 or f4 < 0 or ph_rst < 0 or bst_rst < 0 or ph_off < 0 or bst_on < 0 or bst_off < 0 or bst_back < 0 or bst_fall < 0
   echo "error: a clkgen measurement failed"
   quit 1
@@ -82,7 +94,10 @@ let bst_high_v = bst_on
 let bst_low_v = bst_off
 let bst_rehigh_v = bst_back
 let bst_lag_us = (bst_fall - 130u)*1e6
+let ph_wrong_edges = abs(ph_edges - clk_rises) + ph_edges_off
+let bst_wrong_edges = abs(bst_edges - 2)
 print ph_freq_khz ph_duty_pct ph_reset_v ph_chop_off_v bst_reset_v bst_high_v bst_low_v bst_rehigh_v bst_lag_us
+print clk_rises ph_edges ph_edges_off ph_wrong_edges bst_edges bst_wrong_edges
 .endc
 
 .end
