@@ -25,7 +25,7 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | input | thermopile terminals; their common terminal is held at 0.85 V outside the IP |
 | OUTP, OUTN | output | filter output at a common mode of 0.8 V, loads of 2 pF and no DC path |
-| CLK | input | 160 kHz clock, divided by 2 for the chopper phase |
+| CLK | input | 160 kHz clock, divided by 2 for the chopper phase; it must run while RST_N is high, because the divider keeps its state in dynamic latches |
 | RST_N | input | asynchronous reset, active low; every chopper holds phase 1 while it is low |
 | CHOP_EN | input | low holds every chopper in phase 1, synchronised to CLK |
 | BOOST_EN | input | low ties the boost capacitors to the centre tap of R2 |

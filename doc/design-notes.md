@@ -83,12 +83,21 @@ out rather than read a margin from a loop of the wrong sign at DC.
 
 ## Clock divider in the chain transients
 
-The kit's flip-flops double-toggle PH at some clock edges in ngspice at the default tolerances when CLK arrives through
-1 kOhm with 10 ns edges, and at ss_cold almost every half-period is wrong. In a failing step the clock buffer and the
-flip-flop switch within one 2 ns time step: the kit cells carry no junction areas, so their internal charges stay
-below ngspice's charge tolerance. `.option reltol=1e-4 chgtol=1e-18` simulates the divider correctly at every corner
-but makes a chain transient five to eight times slower, more than CI can run. The chain benches therefore record PH
-and count its wrong half-periods (clock_errors), and the row chain_clock holds that count to zero.
+The first clkgen, built from the kit's flip-flops, double-toggled PH at some clock edges in the chain transients at
+ngspice's default tolerances (11 wrong half-periods in 1.6 ms at tt, 235 at ss_cold). With mismatch the wrong edges
+broke the 50 % duty of the choppers, and the core offset leaked to the output: the chain's offset reached 4.6 mV in the
+idle bench. `.option reltol=1e-4 chgtol=1e-18` simulated it correctly but made a chain transient five to nine times
+slower, more than CI can run.
+
+Cause: the kit cells carry no junction areas, and across the 10 ns clock edge ngspice takes steps of about 2 ns in
+which every bistable cell (flip-flops, latches with keepers, SR latches) can land in its other state. This happened
+with ideal clocks too, and neither heavier nodes, delay cells nor other flip-flop cells changed it.
+
+Fix: clkgen keeps its state in dynamic latches (einvp_1 into inv_1, no keeper), so that a held node has a single
+solution, and clocks them with two phases taken from the thresholds of a nand4 and an or4, which never overlap at any
+time point. blk_clkgen and the chain's step bench show no wrong half-period at any corner at the default tolerances.
+The held state decays in about 98 us at ff_hot with the clock stopped, so CLK must run while RST_N is high. Reset
+clears PH and BST without a clock. The chain benches keep counting wrong half-periods (clock_errors).
 
 ## Input capacitance and the boost taps
 
