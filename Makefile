@@ -41,9 +41,7 @@ crossings: netlist
 
 mismatch: netlist
 	@mkdir -p doc/records
-	{ signoff sim signoff/hodrel.toml step --corner tt --samples 10 --out build/mismatch/tt; \
-	  signoff sim signoff/hodrel.toml step --corner ss_cold --samples 10 --out build/mismatch/ss_cold; \
-	} 2>&1 | tee doc/records/mismatch.txt
+	signoff sim records/mismatch.toml step --corner tt,ss_cold --samples 10 --out build/mismatch 2>&1 | tee doc/records/mismatch.txt
 
 clean:
 	rm -rf build

@@ -70,7 +70,8 @@ plan added cases 11 to 13, which were checked by simulation on the first circuit
      - R2/R1 from units at w = 0.35 um matches to 0.85 %, three times the budget.
      - medium
      - R1 of 32 units at w = 0.5 um, R2 of 250 units.
-     - ``make mismatch`` runs step on 10 seeds at tt and ss_cold and records the result in doc/records.
+     - ``make mismatch`` runs step on 10 seeds at tt and ss_cold (the row gain_mismatch of records/mismatch.toml)
+       and records the result in doc/records.
    * - 9
      - A synchronised CHOP_EN cannot set the chopper phase in .op, .ac or .noise.
      - medium
