@@ -63,10 +63,10 @@ C {lab_pin.sym} 420 -130 0 1 {name=l25 lab=RN}
 C {lab_pin.sym} 380 -100 0 0 {name=l26 lab=GN}
 C {lab_pin.sym} 420 -70 0 1 {name=l27 lab=DN}
 C {lab_pin.sym} 420 -100 0 1 {name=l28 lab=RN}
-T {R2 = 1 Mohm: 250 units of 4 kohm in series, boost taps one unit either side of the centre (k = 125), so that 4 Cb is about 0.7 of the input capacitance} -100 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R2[249:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 1 {name=l29 lab=RP,R[1:123],TP,TC,TN,R[127:249]}
-C {lab_pin.sym} 0 230 0 1 {name=l30 lab=R[1:123],TP,TC,TN,R[127:249],RN}
+T {R2 = 254 units of 4 kohm in series, 1.6 % above 500 R1 because the buffer loop gain and the capacitance at the R2 ends take 1.5 to 3 % of the first-stage gain; boost taps one unit either side of the centre (k = 127), so that 4 Cb is about 0.7 of the input capacitance} -100 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R2[253:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 170 0 1 {name=l29 lab=RP,R[1:125],TP,TC,TN,R[129:253]}
+C {lab_pin.sym} 0 230 0 1 {name=l30 lab=R[1:125],TP,TC,TN,R[129:253],RN}
 C {lab_pin.sym} -20 200 0 0 {name=l31 lab=VSS}
 T {estimated follower well (about 60 fF), tail drain and wiring at each R2 end} -100 340 0 0 0.3 0.3 {}
 C {capa.sym} 0 500 0 0 {name=CWRP value=75f m=1}

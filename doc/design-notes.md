@@ -131,3 +131,11 @@ at the same current, and the common-mode control was rebuilt from the cells' own
   37 mV. Every copy is now built from the unit stacks themselves.
 - A weak-inversion error pair in the common-mode control crossed above the CMI pole with 26 degrees of margin. An lvt
   W1 L4 pair in strong inversion gives 63 to 67 degrees.
+
+## First-stage gain at ss_cold
+
+With R2 = 250 units the chain gain was 1946 at tt and 1886 at ss_cold, under the row's 1900 (step, first-stage gain
+488 and 474). The buffer loops' DC gain (31.5 dB at ss_cold), their settling after each chopper edge, the feedback pair's
+transfer and about 75 fF at each R2 end together take 2.5 to 5 % of the first-stage gain. R2 became 254 units,
+1.6 % above 500 R1, which centres the gain: 1975 at tt and 1913 at ss_cold in the step bench. R2/R1 still comes from
+one unit resistor, so its matching is unchanged.
