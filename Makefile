@@ -34,14 +34,17 @@ BLOCKS := blk_iref blk_clkgen blk_nonov blk_chop blk_gmc blk_filt blk_fe blk_fbg
 
 crossings: netlist
 	@mkdir -p doc/records
-	{ for bench in $(BLOCKS); do \
+	{ echo "written by make crossings: block benches at ss, 1.71 V, 85 C (ss_hot) and ff, 1.71 V, -40 C (ff_cold)"; \
+	  for bench in $(BLOCKS); do \
 	    signoff sim signoff/hodrel.toml $$bench --corner ss_cold --at temp=85 --out build/crossings/ss_hot; \
 	    signoff sim signoff/hodrel.toml $$bench --corner ff_hot --at vdd=1.71 --at temp=-40 --out build/crossings/ff_cold; \
 	  done; } 2>&1 | tee doc/records/crossings.txt
 
 mismatch: netlist
 	@mkdir -p doc/records
-	signoff sim records/mismatch.toml step --corner tt,ss_cold --samples 10 --out build/mismatch 2>&1 | tee doc/records/mismatch.txt
+	{ echo "written by make mismatch: step on 10 mismatch seeds at tt and ss_cold"; \
+	  signoff sim records/mismatch.toml step --corner tt,ss_cold --samples 10 --out build/mismatch; \
+	} 2>&1 | tee doc/records/mismatch.txt
 
 clean:
 	rm -rf build

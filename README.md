@@ -32,7 +32,28 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim` of the benches on the schematics, 24 Dec 2026: the step rows with R2 of 254 units (the
+present circuit), the other rows from the run before R2 grew from 250 units, which moves them by well under their
+margins. The final CI run (`.ci/run` of this commit) was not complete when this table was written.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| gain (V/V) | 1900 to 2060 | 1975 | 1913 | no value | open at ff_hot (the 0 Ohm run aborts) |
+| gain_loss (%) | -1 to 1 | 0.05 | 0.06 | no value | open at ff_hot |
+| offset (uV) | -25 to 25 | 0.00 | 0.00 | 0.00 | met without mismatch |
+| offset_mismatch (uV) | -25 to 25 | -27.8 to 23.4 | | | open, 2 of 10 seeds outside |
+| noise (nV/rtHz) | 40 | 44.4 | 46.9 | 43.7 | open |
+| psrr (uV) | 20 | 0.00 | 0.00 | 0.00 | met without mismatch |
+| psrr_mismatch (uV) | 20 | 0.4 to 3.9 | | | met at tt on 3 seeds |
+| linearity (%) | 1 | 0.065 | 0.235 | | met at tt and ss_cold |
+| supply current (uA) | 400 | 274 | | | met |
+| pm_buffer (deg) | 55 | 86.4 | 70.6 | 84.5 | met |
+| pm_main (deg) | 55 | 90.0 | 90.0 | 90.2 | met |
+| pm_cmfb (deg) | 55 | not measured | not measured | 68.4 | open (parasitic loop, design notes) |
+| pm_filter_cm (deg) | 55 | 64.5 | 64.1 | 66.1 | met |
+| boost_loop | 0.5 | 0.0009 | 0.0013 | | met at tt and ss_cold |
+| ref_start (uA) | 0.5 | 1.95 | 1.41 | 2.61 | met |
+| main loop DC gain (dB) | 46 | 64.2 | 62.0 | 48.9 | met |
 
 Every figure above comes from the schematic (no cell is drawn yet). The noise figure is an estimate from a .noise run
 with static choppers times the chopper folding factor, since ngspice has no periodic noise analysis. Rows that are
