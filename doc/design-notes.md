@@ -139,3 +139,10 @@ With R2 = 250 units the chain gain was 1946 at tt and 1886 at ss_cold, under the
 transfer and about 75 fF at each R2 end together take 2.5 to 5 % of the first-stage gain. R2 became 254 units,
 1.6 % above 500 R1, which centres the gain: 1975 at tt and 1913 at ss_cold in the step bench. R2/R1 still comes from
 one unit resistor, so its matching is unchanged.
+
+## Convergence of the filter's common-mode control
+
+In the corner runs the 0 Ohm run of the step bench at ff_hot, and seed 3 of the idle bench at tt, stopped with
+"timestep too small" at 20 us, when the clock starts, at a node inside a series stack of fcm (xcm1.xdo[1]). The boost
+bench at ff_hot and two psrr seeds at ff_hot did not finish either. The long-device stacks of the new filter cells
+leave their internal nodes with very small currents. This is not fixed yet; the rows concerned stand open.
