@@ -10,8 +10,8 @@ Hodrel boost loop gain and input capacitance
 .include $ROOT/benches/parts/drive.spice
 
 * +100 uV through start-up, then -100 uV; the ac source serves the input admittance
-vinp tpp cmi dc 0 ac 1 pwl(0 50u 1m 50u 1.0001m -50u)
-vinn tpn cmi pwl(0 -50u 1m -50u 1.0001m 50u)
+vinp tpp cmi dc 0 ac 1 pwl(0 50u 0.7m 50u 0.7001m -50u)
+vinn tpn cmi pwl(0 -50u 0.7m -50u 0.7001m 50u)
 
 xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 
@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(tpp) v(tpn) v(outp) v(outn) v(inp) i(vsensep) v(xdut.xcore.ph)
 
-tran 50n 1.6m 0 100n
+tran 50n 1.3m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 wrdata boost_on.dat vin vout
@@ -30,7 +30,7 @@ wrdata clock.dat ph
 
 alterparam boost=0
 reset
-tran 50n 1.6m 0 100n
+tran 50n 1.3m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 wrdata boost_off.dat vin vout

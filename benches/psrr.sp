@@ -6,13 +6,13 @@ Hodrel supply tone at 82 kHz referred to the input at 2 kHz
 .include $ROOT/spice/hodrel.spice
 .include $ROOT/benches/parts/thermopile.spice
 
-.param rs=75k boost=1 tone=1 signal=0
+.param rs=75k boost=1
 .include $ROOT/benches/parts/drive.spice
 
-* 20 mV peak on the supply once it is up; the 2 kHz input tone gives the gain at 2 kHz
-vtone vdd_ramp vdd sin(0 {20m*tone} 82k 0.2m)
-vinp tpp cmi sin(0 {25u*signal} 2k 0.2m)
-vinn tpn cmi sin(0 {-25u*signal} 2k 0.2m)
+* 20 mV peak on the supply from 0.1 ms; the ac sources give the gain at 2 kHz with static choppers
+vtone vdd_ramp vdd sin(0 20m 82k 0.1m)
+vinp tpp cmi dc 0 ac 0.5
+vinn tpn cmi dc 0 ac 0.5 180
 
 xdut vdd_ramp vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 
@@ -20,21 +20,22 @@ xdut vdd_ramp vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tpp) v(tpn) v(outp) v(outn) v(xdut.xcore.ph)
+save v(outp) v(outn) v(xdut.xcore.ph) v(xdut.xcore.p1) v(xdut.xcore.p1b) v(xdut.xcore.p2) v(xdut.xcore.p2b)
 
-tran 50n 1.2m 0 100n
+tran 50n 1.1m 0 100n
 let vout = v(outp) - v(outn)
 wrdata psrr_tone.dat vout
 let ph = v(xdut.xcore.ph)
 wrdata clock.dat ph
 
-alterparam tone=0
-alterparam signal=1
-reset
-tran 50n 1.2m 0 100n
-let vin = v(tpp) - v(tpn)
-let vout = v(outp) - v(outn)
-wrdata psrr_gain.dat vin vout
+* rst_n low holds phase a, which the measurement checks
+op
+wrdata gates.dat v(xdut.xcore.p1) v(xdut.xcore.p1b) v(xdut.xcore.p2) v(xdut.xcore.p2b) v(xdut.xcore.ph)
+ac lin 1 2k 2k
+let gain = v(outp) - v(outn)
+let gr = real(gain)
+let gi = imag(gain)
+wrdata psrr_gain.dat gr gi
 .endc
 
 .end

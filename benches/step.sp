@@ -10,8 +10,8 @@ Hodrel step gain through 75 kohm and 0 ohm sources
 .include $ROOT/benches/parts/drive.spice
 
 * +100 uV through start-up, then -100 uV
-vinp tpp cmi pwl(0 50u 1m 50u 1.0001m -50u)
-vinn tpn cmi pwl(0 -50u 1m -50u 1.0001m 50u)
+vinp tpp cmi pwl(0 50u 0.7m 50u 0.7001m -50u)
+vinn tpn cmi pwl(0 -50u 0.7m -50u 0.7001m 50u)
 
 xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 
@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(tpp) v(tpn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.xcore.ph)
 
-tran 50n 1.6m 0 100n
+tran 50n 1.3m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 wrdata step_rs75k.dat vin vout
@@ -32,7 +32,7 @@ wrdata step_o1.dat vin vout
 
 alterparam rs=0
 reset
-tran 50n 1.6m 0 100n
+tran 50n 1.3m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 wrdata step_rs0.dat vin vout

@@ -6,12 +6,17 @@ import numpy as np
 from .errors import MeasurementError
 from .loops import dc_gain_db, phase_margin
 from .noise import device_contributions, folding_factor, loglog_interp
-from .plateaus import find_plateaus, fit_line, measuring_window, plateau_means
+from .plateaus import Plateau, fit_line, measuring_window, plateau_means
+from .settling import settled_level
 from .waveform import FCH, chopped_mean, clock_errors, peak_to_peak, tail_mean, tone
 from .wrdata import read_table, read_values
 
-PERIODS = 16
-SETTLE = 0.35e-3
+# chopper periods in a measuring window
+PERIODS = 8
+
+# left out of a plateau before its settling is fitted: the start-up on the first, and on every later one
+# the filter's own step response, which is down to 0.01 % of the step after about 0.15 ms
+SKIPS = (0.25e-3, 0.2e-3)
 PSRR_TONE = 2e3
 LINEARITY_LEVELS = 5
 RAIL_SHARE = 0.05
@@ -46,9 +51,9 @@ def chain_clock(folder, environ):
     return clock_errors(table.scale, table["ph"], environment_float(environ, "SIGNOFF_VDD"))
 
 
-def step_gain(path, periods=PERIODS, settle=SETTLE):
+def step_gain(path, periods=PERIODS, skips=SKIPS):
     table = read_table(path, "time", ["vin", "vout"])
-    _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, settle)
+    _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, skips)
     return fit_line(levels, outputs)[0]
 
 
@@ -64,34 +69,47 @@ def step(folder, environ):
             "stage1_gain": stage1, "filter_gain": gain / stage1, "clock_errors": chain_clock(folder, environ)}
 
 
-def idle(folder, environ, periods=PERIODS, settle=SETTLE):
-    table = read_table(folder / "idle.dat", "time", ["vin", "vout", "vo1", "idd"])
+# the offset plateau is judged against the output of this input step
+IDLE_STEP = 100e-6
+
+
+def dc_gain(path, column_real, column_imag, minimum=10.0):
+    table = read_table(path, "frequency", ["gr", "gi", "g1r", "g1i"], min_rows=1)
+    gain = float(np.hypot(table[column_real][0], table[column_imag][0]))
+    if gain < minimum:
+        raise MeasurementError(f"{path}: the gain is {gain:.4g}, so the input did not reach the output")
+    # the chain does not invert, so a negative real part means a swapped connection
+    if table[column_real][0] < 0:
+        raise MeasurementError(f"{path}: the gain {table[column_real][0]:.4g} is inverted")
+    return gain
+
+
+def idle(folder, environ, periods=PERIODS, skip=SKIPS[0]):
+    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
+    gain = dc_gain(folder / "idle_gain.dat", "gr", "gi")
+    gain1 = dc_gain(folder / "idle_gain.dat", "g1r", "g1i")
+
+    table = read_table(folder / "idle.dat", "time", ["vout", "vo1", "idd"])
     time = table.scale
-    plateaus, levels, (outputs, stage1) = plateau_means(time, table["vin"], [table["vout"], table["vo1"]],
-                                                        periods, settle)
-
-    # the first plateau must be the zero input, the second gives the gain
-    if abs(levels[0]) > 0.01 * abs(levels[1] - levels[0]):
-        raise MeasurementError(f"the first plateau is at {levels[0]:.4g} V, not at zero input")
-    gain = (outputs[1] - outputs[0]) / (levels[1] - levels[0])
-    gain1 = (stage1[1] - stage1[0]) / (levels[1] - levels[0])
-
-    start, stop = measuring_window(plateaus[0], periods, settle)
+    start, stop = measuring_window(Plateau(time[0], time[-1], 0.0), periods, skip)
+    output = settled_level(time, table["vout"], time[0] + skip, stop, gain * IDLE_STEP, periods)
+    stage1 = settled_level(time, table["vo1"], time[0] + skip, stop, gain1 * IDLE_STEP, periods)
     idd = chopped_mean(time, table["idd"], stop, periods)
     if idd <= 0:
         raise MeasurementError(f"mean supply current is {idd:.4g} A, not positive")
     return {
-        "offset_uv": outputs[0] / gain * 1e6,
-        "stage1_offset_uv": stage1[0] / gain1 * 1e6,
+        "offset_uv": output / gain * 1e6,
+        "stage1_offset_uv": stage1 / gain1 * 1e6,
         "idd_ua": idd * 1e6,
         "ripple_mv": peak_to_peak(time, table["vo1"], start, stop) * 1e3,
+        "gain_dc": gain,
         "clock_errors": chain_clock(folder, environ),
     }
 
 
-def linearity(folder, environ, periods=PERIODS, settle=SETTLE):
+def linearity(folder, environ, periods=PERIODS, skips=SKIPS):
     table = read_table(folder / "linearity.dat", "time", ["vin", "vout"])
-    _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, settle,
+    _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, skips,
                                           min_plateaus=LINEARITY_LEVELS)
     slope, intercept = fit_line(levels, outputs, min_levels=LINEARITY_LEVELS)
     residual = outputs - (slope * levels + intercept)
@@ -100,15 +118,40 @@ def linearity(folder, environ, periods=PERIODS, settle=SETTLE):
             "clock_errors": chain_clock(folder, environ)}
 
 
+# the tone window starts this long after the supply tone does
+PSRR_SETTLE = 0.45e-3
+
+# the tone must read the same over its window and over one a quarter period earlier, within this share
+# or within TONE_FLOOR_UV at the input, whichever is larger
+TONE_SETTLED_SHARE = 0.1
+TONE_FLOOR_UV = 0.5
+
+
+def ac_gain(path, at, max_ratio=1.01):
+    table = read_table(path, "frequency", ["gr", "gi"], min_rows=1)
+    nearest = int(np.argmin(np.abs(np.log(table.scale / at))))
+    if max(table.scale[nearest] / at, at / table.scale[nearest]) > max_ratio:
+        raise MeasurementError(f"{path}: the frequency nearest {at:.6g} Hz is {table.scale[nearest]:.6g} Hz")
+    gain = abs(table["gr"][nearest] + 1j * table["gi"][nearest])
+    if gain < 1:
+        raise MeasurementError(f"{path}: the gain at {at:.6g} Hz is {gain:.4g}, so the input tone did not reach the output")
+    return gain
+
+
 def psrr(folder, environ):
+    # the gain at 2 kHz comes from an .ac with static choppers, which a chopper off its rail voids
+    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
+    gain = ac_gain(folder / "psrr_gain.dat", PSRR_TONE)
+
     supply = read_table(folder / "psrr_tone.dat", "time", ["vout"])
-    signal = read_table(folder / "psrr_gain.dat", "time", ["vin", "vout"])
-    vin = abs(tone(signal.scale, signal["vin"], PSRR_TONE))
-    if vin < 1e-12:
-        raise MeasurementError("psrr_gain.dat carries no 2 kHz input tone, so the gain at 2 kHz is undefined")
-    gain = abs(tone(signal.scale, signal["vout"], PSRR_TONE)) / vin
-    output = abs(tone(supply.scale, supply["vout"], PSRR_TONE))
-    return {"tone_uv": output / gain * 1e6, "gain_2k": gain, "clock_errors": chain_clock(folder, environ)}
+    last = abs(tone(supply.scale, supply["vout"], PSRR_TONE, PSRR_SETTLE)) / gain * 1e6
+    earlier = abs(tone(supply.scale, supply["vout"], PSRR_TONE, PSRR_SETTLE,
+                       stop=supply.scale[-1] - 0.25 / PSRR_TONE)) / gain * 1e6
+    if abs(last - earlier) > max(TONE_SETTLED_SHARE * last, TONE_FLOOR_UV):
+        raise MeasurementError(
+            f"the 2 kHz tone has not settled: {last:.4g} uV at the input over the last period against "
+            f"{earlier:.4g} uV a quarter period earlier")
+    return {"tone_uv": last, "gain_2k": gain, "clock_errors": chain_clock(folder, environ)}
 
 
 NOISE_BAND = 4e3

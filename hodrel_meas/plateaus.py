@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import MeasurementError
+from .settling import settled_level
 from .waveform import CHOP_PERIOD, chopped_mean
 
 
@@ -45,25 +46,36 @@ def _runs(values, tolerance):
         first = end
 
 
-def measuring_window(plateau, periods=16, settle=0.35e-3):
-    start = plateau.end - periods * CHOP_PERIOD
-    if start < plateau.start + settle:
+def measuring_window(plateau, periods, skip):
+    """The last periods chopper periods of a plateau, which must begin skip after it and leave two windows."""
+    start = plateau.start + skip
+    if plateau.end - start < 2 * periods * CHOP_PERIOD - 1e-9:
         raise MeasurementError(
             f"the plateau at {plateau.level:.6g} V lasts {plateau.duration * 1e3:.4g} ms, shorter than "
-            f"{settle * 1e3:.4g} ms of settling and {periods} chopper periods")
-    return start, plateau.end
+            f"{skip * 1e3:.4g} ms of settling and two windows of {periods} chopper periods")
+    return plateau.end - periods * CHOP_PERIOD, plateau.end
 
 
-def plateau_means(time, vin, outputs, periods=16, settle=0.35e-3, min_plateaus=2):
-    """Mean vin and mean of each output over every plateau's measuring window."""
+def plateau_means(time, vin, outputs, periods, skips, min_plateaus=2):
+    """Mean vin over each plateau's last window, and the settled level of each output on each plateau.
+
+    skips gives the time left out at the start of the first plateau and of every later one. Each output's
+    settling is judged against its median step between neighbouring plateaus.
+    """
     plateaus = find_plateaus(time, vin)
     if len(plateaus) < min_plateaus:
         raise MeasurementError(f"{len(plateaus)} input plateaus found, at least {min_plateaus} are needed")
-    for plateau in plateaus:
-        measuring_window(plateau, periods, settle)
+    starts = [plateau.start + (skips[0] if index == 0 else skips[1]) for index, plateau in enumerate(plateaus)]
+    for index, plateau in enumerate(plateaus):
+        measuring_window(plateau, periods, starts[index] - plateau.start)
     levels = np.array([chopped_mean(time, vin, plateau.end, periods) for plateau in plateaus])
-    means = [np.array([chopped_mean(time, output, plateau.end, periods) for plateau in plateaus])
-             for output in outputs]
+
+    means = []
+    for output in outputs:
+        rough = np.array([chopped_mean(time, output, plateau.end, periods) for plateau in plateaus])
+        scale = float(np.median(np.abs(np.diff(rough))))
+        means.append(np.array([settled_level(time, output, start, plateau.end, scale, periods)
+                               for start, plateau in zip(starts, plateaus)]))
     return plateaus, levels, means
 
 

@@ -52,15 +52,16 @@ def tail_mean(time, values, share=0.1, min_samples=3):
     return window_mean(time, values, start, time[-1], min_samples)
 
 
-def tone(time, values, frequency, settle=0.5e-3, points_per_period=4000):
-    """Complex peak amplitude at frequency over the last whole periods after settle."""
+def tone(time, values, frequency, settle=0.5e-3, stop=None, points_per_period=4000):
+    """Complex peak amplitude at frequency over the last whole periods after settle that end at stop."""
+    stop = time[-1] if stop is None else stop
     period = 1 / frequency
-    count = math.floor((time[-1] - time[0] - settle) / period + 1e-9)
+    count = math.floor((stop - time[0] - settle) / period + 1e-9)
     if count < 1:
         raise MeasurementError(
-            f"{time[-1] - time[0]:.6g} s of data hold no whole {frequency:.6g} Hz period after {settle:.6g} s")
-    start = time[-1] - count * period
-    window(time, values, start, time[-1], SAMPLES_PER_CHOP_PERIOD * count * period / CHOP_PERIOD)
+            f"{stop - time[0]:.6g} s of data hold no whole {frequency:.6g} Hz period after {settle:.6g} s")
+    start = stop - count * period
+    window(time, values, start, stop, SAMPLES_PER_CHOP_PERIOD * count * period / CHOP_PERIOD)
 
     # ngspice steps are not uniform, so resample before the single-bin DFT
     offsets = np.arange(count * points_per_period) * (period / points_per_period)

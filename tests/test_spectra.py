@@ -35,20 +35,30 @@ def test_tone_with_less_than_one_period_after_settling_fails():
 
 # psrr
 
-def psrr_files(folder, output_2k, gain=1900.0, input_2k=10e-6, stop=2.5e-3):
+GATES_AT_RAILS = {"p1": 1.8, "p1b": 0.0, "p2": 0.0, "p2b": 1.8, "ph": 0.0}
+
+
+def psrr_files(folder, output_2k, gain=1900.0, stop=1.1e-3, growth=0.0, frequency=2e3, gates=GATES_AT_RAILS):
     time = time_grid(stop)
-    vin = sine(time, input_2k, 2e3)
-    vout = sine(time, gain * input_2k, 2e3, -0.4) + square(time, 20e-3)
-    write_wrdata(folder / "psrr_gain.dat", ["time", "vin", "vout"], [time, vin, vout])
-    supply = sine(time, output_2k, 2e3, 1.1) + sine(time, 5e-3, 82e3) + square(time, 20e-3)
+    amplitude = output_2k * (1 + growth * time / stop)
+    supply = sine(time, 1.0, 2e3, 1.1) * amplitude + sine(time, 5e-3, 82e3) + square(time, 20e-3)
     write_wrdata(folder / "psrr_tone.dat", ["time", "vout"], [time, supply])
+    response = gain * np.exp(-0.4j)
+    frequency_file(folder / "psrr_gain.dat", ["gr", "gi"], np.array([frequency]),
+                   np.array([response.real]), np.array([response.imag]))
+    op_file(folder / "gates.dat", gates)
 
 
 def test_psrr_refers_the_2khz_tone_to_the_input(tmp_path):
     psrr_files(tmp_path, 38e-3)
     figures = psrr(clocked(tmp_path), VDD18)
-    assert figures["gain_2k"] == pytest.approx(1900.0, rel=1e-3)
-    assert figures["tone_uv"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["gain_2k"] == pytest.approx(1900.0, rel=1e-6)
+    assert figures["tone_uv"] == pytest.approx(20.0, rel=2e-3)
+
+
+def test_psrr_follows_the_gain(tmp_path):
+    psrr_files(tmp_path, 38e-3, gain=950.0)
+    assert psrr(clocked(tmp_path), VDD18)["tone_uv"] == pytest.approx(40.0, rel=2e-3)
 
 
 def test_psrr_of_an_output_without_a_2khz_product(tmp_path):
@@ -56,9 +66,27 @@ def test_psrr_of_an_output_without_a_2khz_product(tmp_path):
     assert psrr(clocked(tmp_path), VDD18)["tone_uv"] < 0.02
 
 
-def test_psrr_without_an_input_tone_fails(tmp_path):
-    psrr_files(tmp_path, 38e-3, input_2k=0.0)
-    with pytest.raises(MeasurementError, match="no 2 kHz input tone"):
+def test_psrr_of_a_tone_still_growing_fails(tmp_path):
+    psrr_files(tmp_path, 38e-3, growth=1.0)
+    with pytest.raises(MeasurementError, match="not settled"):
+        psrr(clocked(tmp_path), VDD18)
+
+
+def test_psrr_without_gain_at_2khz_fails(tmp_path):
+    psrr_files(tmp_path, 38e-3, gain=1e-3)
+    with pytest.raises(MeasurementError, match="did not reach"):
+        psrr(clocked(tmp_path), VDD18)
+
+
+def test_psrr_gain_away_from_2khz_fails(tmp_path):
+    psrr_files(tmp_path, 38e-3, frequency=2.5e3)
+    with pytest.raises(MeasurementError, match="nearest"):
+        psrr(clocked(tmp_path), VDD18)
+
+
+def test_psrr_with_a_chopper_off_its_rail_fails(tmp_path):
+    psrr_files(tmp_path, 38e-3, gates={**GATES_AT_RAILS, "p2": 0.9})
+    with pytest.raises(MeasurementError, match="not at a rail"):
         psrr(clocked(tmp_path), VDD18)
 
 

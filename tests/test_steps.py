@@ -3,7 +3,7 @@ import pytest
 
 from hodrel_meas import MeasurementError
 from hodrel_meas.benches import boost, idle, linearity, startup, step, step_gain
-from synth import VDD18, clocked, plateaus, square, step_file, time_grid, write_wrdata
+from synth import VDD18, clocked, op_file, plateaus, square, step_file, time_grid, write_wrdata
 
 
 # step
@@ -24,6 +24,32 @@ def test_step_gain_reads_the_settled_end_of_each_plateau(tmp_path):
     vout = 2000 * settled + square(time, 5e-3)
     write_wrdata(tmp_path / "step.dat", ["time", "vin", "vout"], [time, vin, vout])
     assert step_gain(tmp_path / "step.dat") == pytest.approx(2000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain", [2000.0, -1950.0])
+def test_step_gain_is_extrapolated_from_a_plateau_still_settling(tmp_path, gain):
+    # 0.6 ms plateaus with tau = 100 us: the last window still reads about 0.5 % short of the settled step
+    time, vin, settled = plateaus((-100e-6, 100e-6), (0.7e-3, 0.6e-3), tau=100e-6)
+    vout = gain * settled + 3e-3 + square(time, 5e-3)
+    write_wrdata(tmp_path / "step.dat", ["time", "vin", "vout"], [time, vin, vout])
+    assert step_gain(tmp_path / "step.dat") == pytest.approx(gain, rel=2e-4)
+
+
+def test_step_gain_of_a_plateau_that_has_not_settled_fails(tmp_path):
+    # tau = 400 us leaves a third of the step outstanding, more than a fit may extrapolate
+    time, vin, settled = plateaus((-100e-6, 100e-6), (0.7e-3, 0.6e-3), tau=400e-6)
+    write_wrdata(tmp_path / "step.dat", ["time", "vin", "vout"], [time, vin, 2000 * settled])
+    with pytest.raises(MeasurementError, match="has not settled"):
+        step_gain(tmp_path / "step.dat")
+
+
+def test_step_gain_of_a_plateau_with_two_time_constants_fails(tmp_path):
+    time, vin, fast = plateaus((-100e-6, 100e-6), (0.7e-3, 0.6e-3), tau=40e-6)
+    _, _, slow = plateaus((-100e-6, 100e-6), (0.7e-3, 0.6e-3), tau=300e-6)
+    vout = 2000 * (0.9 * fast + 0.1 * slow)
+    write_wrdata(tmp_path / "step.dat", ["time", "vin", "vout"], [time, vin, vout])
+    with pytest.raises(MeasurementError, match="residual"):
+        step_gain(tmp_path / "step.dat")
 
 
 def test_step_bench_gain_loss(tmp_path):
@@ -60,7 +86,7 @@ def test_step_bench_gain_loss_sign_follows_the_files(tmp_path):
 
 
 def test_step_with_short_plateaus_fails(tmp_path):
-    step_file(tmp_path / "step.dat", 2000.0, durations=(0.4e-3, 0.4e-3))
+    step_file(tmp_path / "step.dat", 2000.0, durations=(0.3e-3, 0.3e-3))
     with pytest.raises(MeasurementError, match="shorter than"):
         step_gain(tmp_path / "step.dat")
 
@@ -79,46 +105,86 @@ def test_step_bench_without_the_second_file_fails(tmp_path):
 
 # idle
 
-def idle_file(path, offset_uv, levels=(0.0, 100e-6), gain=2000.0, idd=180e-6, ripple=(30e-3, 50e-3),
-              stage1_offset_uv=3.0, gain1=500.0):
-    time, vin, settled = plateaus(levels, (1e-3, 1e-3))
-    vout = gain * (settled + offset_uv * 1e-6) + square(time, 2e-3)
-    first = time < 1.1e-3
-    vo1 = gain1 * (settled + stage1_offset_uv * 1e-6)
-    vo1 += np.where(first, square(time, ripple[0]), square(time, ripple[1]))
-    # a start-up transient that the measuring window must leave out
+GATES = {"p1": 1.8, "p1b": 0.0, "p2": 0.0, "p2b": 1.8, "ph": 0.0}
+
+
+def idle_files(folder, offset_uv, gain=2000.0, gain1=500.0, idd=180e-6, ripple=30e-3, stage1_offset_uv=3.0,
+               tau=90e-6, stop=0.7e-3, gates=GATES):
+    time = time_grid(stop)
+    approach = 1 - np.exp(-time / tau)
+    vout = gain * offset_uv * 1e-6 * approach + square(time, 2e-3)
+    vo1 = gain1 * stage1_offset_uv * 1e-6 * approach + square(time, ripple / 2)
+    # a start-up transient that the measurement must leave out
     vo1 += 0.3 * np.exp(-time / 20e-6)
     current = idd + square(time, 40e-6)
-    write_wrdata(path, ["time", "vin", "vout", "vo1", "idd"], [time, vin, vout, vo1, current])
+    write_wrdata(folder / "idle.dat", ["time", "vout", "vo1", "idd"], [time, vout, vo1, current])
+    write_wrdata(folder / "idle_gain.dat", ["frequency", "gr", "gi", "g1r", "g1i"],
+                 [np.array([10.0]), np.array([gain]), np.array([-0.01 * gain]), np.array([gain1]),
+                  np.array([0.0])])
+    op_file(folder / "gates.dat", gates)
+    return clocked(folder, stop=stop)
 
 
 @pytest.mark.parametrize("offset_uv", [7.0, -12.5])
 def test_idle_figures(tmp_path, offset_uv):
-    idle_file(tmp_path / "idle.dat", offset_uv)
-    figures = idle(clocked(tmp_path), VDD18)
-    assert figures["offset_uv"] == pytest.approx(offset_uv, abs=0.02)
-    assert figures["stage1_offset_uv"] == pytest.approx(3.0, abs=0.05)
+    figures = idle(idle_files(tmp_path, offset_uv), VDD18)
+    assert figures["offset_uv"] == pytest.approx(offset_uv / np.hypot(1, 0.01), abs=0.02)
+    assert figures["stage1_offset_uv"] == pytest.approx(3.0, abs=0.02)
     assert figures["idd_ua"] == pytest.approx(180.0, abs=0.05)
-    assert figures["ripple_mv"] == pytest.approx(60.0, abs=0.1)
+    assert figures["ripple_mv"] == pytest.approx(30.0, abs=0.1)
+    assert figures["gain_dc"] == pytest.approx(2000.0 * np.hypot(1, 0.01))
 
 
-def test_idle_with_the_plateaus_swapped_fails(tmp_path):
-    idle_file(tmp_path / "idle.dat", 7.0, levels=(100e-6, 0.0))
-    with pytest.raises(MeasurementError, match="not at zero input"):
-        idle(clocked(tmp_path), VDD18)
+def test_idle_offset_is_extrapolated_while_still_settling(tmp_path):
+    # tau = 110 us leaves about 1.5 % of the offset outstanding at 0.7 ms
+    figures = idle(idle_files(tmp_path, 20.0, tau=110e-6), VDD18)
+    assert figures["offset_uv"] == pytest.approx(20.0 / np.hypot(1, 0.01), abs=0.02)
+
+
+def test_idle_offset_far_from_settled_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="has not settled"):
+        idle(idle_files(tmp_path, 20.0, tau=400e-6), VDD18)
+
+
+@pytest.mark.parametrize("stage1_offset_uv", [-40.0, 250.0])
+def test_idle_first_stage_offset_is_referred_through_its_own_gain(tmp_path, stage1_offset_uv):
+    folder = idle_files(tmp_path, 5.0, stage1_offset_uv=stage1_offset_uv, gain1=480.0)
+    figures = idle(folder, VDD18)
+    assert figures["stage1_offset_uv"] == pytest.approx(stage1_offset_uv, abs=0.05)
+    assert figures["offset_uv"] == pytest.approx(5.0 / np.hypot(1, 0.01), abs=0.02)
+
+
+def test_idle_with_an_inverted_gain_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="inverted"):
+        idle(idle_files(tmp_path, 7.0, gain=-2000.0), VDD18)
+
+
+def test_idle_without_gain_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="did not reach"):
+        idle(idle_files(tmp_path, 7.0, gain=1e-3), VDD18)
+
+
+def test_idle_with_a_chopper_off_its_rail_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not at a rail"):
+        idle(idle_files(tmp_path, 7.0, gates={**GATES, "p1b": 0.7}), VDD18)
 
 
 def test_idle_with_negative_supply_current_fails(tmp_path):
-    idle_file(tmp_path / "idle.dat", 7.0, idd=-180e-6)
     with pytest.raises(MeasurementError, match="not positive"):
-        idle(clocked(tmp_path), VDD18)
+        idle(idle_files(tmp_path, 7.0, idd=-180e-6), VDD18)
+
+
+def test_idle_shorter_than_its_windows_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="shorter than"):
+        idle(idle_files(tmp_path, 7.0, stop=0.4e-3), VDD18)
 
 
 def test_idle_missing_a_column_fails(tmp_path):
-    time, vin, settled = plateaus((0.0, 100e-6), (1e-3, 1e-3))
-    write_wrdata(tmp_path / "idle.dat", ["time", "vin", "vout", "idd"], [time, vin, settled, settled])
+    folder = idle_files(tmp_path, 7.0)
+    time = time_grid(0.7e-3)
+    write_wrdata(folder / "idle.dat", ["time", "vout", "idd"], [time, time, time])
     with pytest.raises(MeasurementError, match="does not match"):
-        idle(clocked(tmp_path), VDD18)
+        idle(folder, VDD18)
 
 
 # linearity
@@ -227,11 +293,3 @@ def test_startup_with_too_short_a_record_fails(tmp_path):
                  [np.array([0.0, 1e-3]), np.array([0.0, 2e-6])])
     with pytest.raises(MeasurementError, match="samples"):
         startup(tmp_path, {})
-
-
-@pytest.mark.parametrize("stage1_offset_uv", [-40.0, 250.0])
-def test_idle_first_stage_offset_is_referred_through_its_own_gain(tmp_path, stage1_offset_uv):
-    idle_file(tmp_path / "idle.dat", 5.0, stage1_offset_uv=stage1_offset_uv, gain1=480.0)
-    figures = idle(clocked(tmp_path), VDD18)
-    assert figures["stage1_offset_uv"] == pytest.approx(stage1_offset_uv, abs=0.1)
-    assert figures["offset_uv"] == pytest.approx(5.0, abs=0.02)

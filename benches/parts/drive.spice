@@ -12,8 +12,9 @@ rchop chop_s chop_en 1k
 vboost boost_s 0 dc {vdd*boost} pwl(0 0 10u {vdd*boost})
 rboost boost_s boost_en 1k
 
-* thermopile pair from the common terminal at vcmi
-vcmi cmi 0 0.85
+* thermopile pair from the common terminal at vcmi, which ramps with the supply so that the inputs never
+* forward-bias the input switches' junctions while vdd is still low
+vcmi cmi 0 dc 0.85 pwl(0 0 10u 0.85)
 xtpp tpp tpin vss thermopile rs={rs}
 xtpn tpn tnin vss thermopile rs={rs}
 vsensep tpin inp 0

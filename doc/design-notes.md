@@ -140,9 +140,33 @@ transfer and about 75 fF at each R2 end together take 2.5 to 5 % of the first-st
 1.6 % above 500 R1, which centres the gain: 1975 at tt and 1913 at ss_cold in the step bench. R2/R1 still comes from
 one unit resistor, so its matching is unchanged.
 
-## Convergence of the filter's common-mode control
+## Convergence during the supply ramp
 
-In the corner runs the 0 Ohm run of the step bench at ff_hot, and seed 3 of the idle bench at tt, stopped with
-"timestep too small" at 20 us, when the clock starts, at a node inside a series stack of fcm (xcm1.xdo[1]). The boost
-bench at ff_hot and two psrr seeds at ff_hot did not finish either. The long-device stacks of the new filter cells
-leave their internal nodes with very small currents. This is not fixed yet; the rows concerned stand open.
+The 0 Ohm run of the step bench at ff_hot did not finish in 20 minutes, and at tt a chain transient could stop with
+"timestep too small" at 20 us, when the clock starts, at a node inside a series stack of fcm (xcm1.xdo[1]). A chain
+transient of 0.3 ms at ff_hot took 325 CPU-seconds, and 215 of them went into the first 2 us, while VDD was below
+0.4 V. The filter alone showed the same thing after a supply ramp (101 s for 0.3 ms, against 7 s from an operating
+point), while one gmc cell and the reference alone were fast.
+
+Cause: with the supply below every threshold the kit's NMOS body-resistance nodes (rbodymod) of the long filter
+devices carry currents in the femtoampere range and chatter by nanovolts from one iteration to the next. The default
+vntol of 1 uV made each time point take about 25 Newton iterations at steps of 0.1 to 0.3 ns. Gear integration, gmin,
+rshunt, itl4, trtol and a ramp that starts at 0.3 V did not change it; a single device of L = 60 um in place of a
+three-device stack is not possible, because the combined models end at L = 20 um.
+
+Fix: `vntol=1e-4` in [spice], so every bench and every corner runs with it. It relaxes the absolute voltage tolerance
+only, and every node that carries signal sits far enough from 0 V that reltol (1e-3 of the node voltage) dominates
+its Newton test. Against vntol = 1e-5, the first-stage and filter outputs of a 0.3 ms chain transient differ by at
+most 15 uV at ff_hot and 0.8 uV at tt (chopper-period means, outputs of about 175 mV). The same transient now takes
+45 CPU-seconds at ff_hot, and the clock start at tt no longer fails. The thermopile common mode now ramps with the
+supply too, so the inputs no longer forward-bias the input switches' junctions while VDD is low.
+
+## Settling of the chain benches
+
+The first stage settles with a time constant of about 90 us (133 us at ss, 85 C), so a window 0.4 to 0.6 ms after
+a step read the gain 0.67 % low at tt. Every plateau is now judged by its chopper-period means: a last window of eight
+periods that differs from the one before by at most 0.05 % of the step counts as settled, and otherwise one
+exponential is fitted from 50 us after the step (0.2 ms into the start-up plateau). The fit is taken only if its rms
+residual is under 0.01 % of the step, the fitted span covers three time constants, and the correction stays under 2 %
+of the step; a plateau that passes neither test fails its measurement. The plateaus are 0.7 ms for the start-up and
+0.5 ms for every later level.
