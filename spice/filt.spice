@@ -1,12 +1,10 @@
 * gm-C biquad: gain gm1/gm2 = 4, f0 = gm/(2*pi*sqrt(C1*C2)), Q = sqrt(C2/C1) with unit cells
 
-.subckt filt VDD VSS INP INN OUTP OUTN VCM IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 CMO1 CMI1 CMO2 CMI2
+* IB1 takes four reference outputs (8 uA) for the four unit cells of gm1
+.subckt filt VDD VSS INP INN OUTP OUTN VCM IB1 IB2 IB3 IB4 IB5 IB6 CMO1 CMI1 CMO2 CMI2
 
-* gm1: four unit cells in parallel into node 1
-xg1a VDD VSS INP INN N1P N1N CMI1 IB1 gmc
-xg1b VDD VSS INP INN N1P N1N CMI1 IB7 gmc
-xg1c VDD VSS INP INN N1P N1N CMI1 IB8 gmc
-xg1d VDD VSS INP INN N1P N1N CMI1 IB9 gmc
+* gm1: four unit cells in parallel into node 1, as one cell whose devices carry the kit's multiplier
+xg1 VDD VSS INP INN N1P N1N CMI1 IB1 gmc4
 
 * gm2: node 2 back into node 1, inverted
 xg2 VDD VSS OUTP OUTN N1N N1P CMI1 IB2 gmc

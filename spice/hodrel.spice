@@ -4,8 +4,8 @@
 .subckt hodrel_loops VDD VSS INP INN OUTP OUTN CLK RST_N CHOP_EN BOOST_EN
 + SP SN FBP FBN O1P O1N FBIP FBIN CMO CMI CMO1 CMI1 CMO2 CMI2
 
-* bias and common mode
-xiref VDD VSS IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 VCM iref
+* bias and common mode; four outputs join on IB4 for the filter's gm1
+xiref VDD VSS IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB4 IB4 IB4 VCM iref
 
 * clock phases
 xclk VDD VSS CLK RST_N CHOP_EN BOOST_EN PH BST clkgen
@@ -15,7 +15,7 @@ xnonov VDD VSS PH P1 P1B P2 P2B nonov
 xcfia VDD VSS INP INN O1P O1N FBIP FBIN SP SN FBP FBN CMO CMI P1 P1B P2 P2B BST VCM IB1 IB2 IB3 cfia
 
 * ripple filter at the first-stage common mode
-xfilt VDD VSS O1P O1N OUTP OUTN VCM IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 CMO1 CMI1 CMO2 CMI2 filt
+xfilt VDD VSS O1P O1N OUTP OUTN VCM IB4 IB5 IB6 IB7 IB8 IB9 CMO1 CMI1 CMO2 CMI2 filt
 
 .ends hodrel_loops
 

@@ -22,10 +22,10 @@ C {lab_pin.sym} 380 -600 0 0 {name=l10 lab=PF}
 C {lab_pin.sym} 420 -630 0 1 {name=l11 lab=VDD,XF[1:2]}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 lab=VDD}
 T {amplifier tail: 6 cell fold sources} 600 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MAT[17:0] W=12 L=20 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -570 0 1 {name=l13 lab=XA[1],XA[2],T,XA[3],XA[4],T,XA[5],XA[6],T,XA[7],XA[8],T,XA[9],XA[10],T,XA[11],XA[12],T}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MAT[2:0] W=12 L=20 nf=1 mult=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -570 0 1 {name=l13 lab=XA[1:2],T}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 lab=PF}
-C {lab_pin.sym} 620 -630 0 1 {name=l15 lab=VDD,XA[1],XA[2],VDD,XA[3],XA[4],VDD,XA[5],XA[6],VDD,XA[7],XA[8],VDD,XA[9],XA[10],VDD,XA[11],XA[12]}
+C {lab_pin.sym} 620 -630 0 1 {name=l15 lab=VDD,XA[1:2]}
 C {lab_pin.sym} 620 -600 0 1 {name=l16 lab=VDD}
 T {follower tails about 0.4 uA} -100 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MTP W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -80,26 +80,26 @@ C {lab_pin.sym} 220 330 0 1 {name=l51 lab=CMO}
 C {lab_pin.sym} 180 300 0 0 {name=l52 lab=REF}
 C {lab_pin.sym} 220 270 0 1 {name=l53 lab=T}
 C {lab_pin.sym} 220 300 0 1 {name=l54 lab=T}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MDA[8:0] W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l55 lab=DA,XDA[1],XDA[2],DA,XDA[3],XDA[4],DA,XDA[5],XDA[6]}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MDA[2:0] W=2 L=20 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l55 lab=DA,XDA[1:2]}
 C {lab_pin.sym} 380 300 0 0 {name=l56 lab=DA}
-C {lab_pin.sym} 420 330 0 1 {name=l57 lab=XDA[1],XDA[2],VSS,XDA[3],XDA[4],VSS,XDA[5],XDA[6],VSS}
+C {lab_pin.sym} 420 330 0 1 {name=l57 lab=XDA[1:2],VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MDO[8:0] W=2 L=20 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l59 lab=CMO,XDO[1],XDO[2],CMO,XDO[3],XDO[4],CMO,XDO[5],XDO[6]}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MDO[2:0] W=2 L=20 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 270 0 1 {name=l59 lab=CMO,XDO[1:2]}
 C {lab_pin.sym} 580 300 0 0 {name=l60 lab=CMO}
-C {lab_pin.sym} 620 330 0 1 {name=l61 lab=XDO[1],XDO[2],VSS,XDO[3],XDO[4],VSS,XDO[5],XDO[6],VSS}
+C {lab_pin.sym} 620 330 0 1 {name=l61 lab=XDO[1:2],VSS}
 C {lab_pin.sym} 620 300 0 1 {name=l62 lab=VSS}
 T {cell tail replicas on both sides: MDO carries fold minus tail current of 3 cells, as their sinks do at balance} 800 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MBA[8:0] W=7.5 L=20 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l63 lab=DA,XBA[1],XBA[2],DA,XBA[3],XBA[4],DA,XBA[5],XBA[6]}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MBA[2:0] W=7.5 L=20 nf=1 mult=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l63 lab=DA,XBA[1:2]}
 C {lab_pin.sym} 780 300 0 0 {name=l64 lab=IB}
-C {lab_pin.sym} 820 330 0 1 {name=l65 lab=XBA[1],XBA[2],VSS,XBA[3],XBA[4],VSS,XBA[5],XBA[6],VSS}
+C {lab_pin.sym} 820 330 0 1 {name=l65 lab=XBA[1:2],VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MBL[8:0] W=7.5 L=20 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l67 lab=CMO,XBL[1],XBL[2],CMO,XBL[3],XBL[4],CMO,XBL[5],XBL[6]}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MBL[2:0] W=7.5 L=20 nf=1 mult=3 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=l67 lab=CMO,XBL[1:2]}
 C {lab_pin.sym} 980 300 0 0 {name=l68 lab=IB}
-C {lab_pin.sym} 1020 330 0 1 {name=l69 lab=XBL[1],XBL[2],VSS,XBL[3],XBL[4],VSS,XBL[5],XBL[6],VSS}
+C {lab_pin.sym} 1020 330 0 1 {name=l69 lab=XBL[1:2],VSS}
 C {lab_pin.sym} 1020 300 0 1 {name=l70 lab=VSS}
 T {estimated wiring, the cmo route reaches every cell on the node} -100 440 0 0 0.3 0.3 {}
 C {capa.sym} 0 600 0 0 {name=CWM value=10f m=1}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {typed out by xschem/gen/gen_gmc.py; change the script, not this file} -400 -560 0 0 0.3 0.3 {}
-T {bias: 2 uA in, about 0.4 uA into pb and 0.55 uA into pf} -100 -760 0 0 0.3 0.3 {}
+T {every device carries the multiplier M, so gmc4 is four gmc cells in parallel with the same model bin} -100 -800 0 0 0.3 0.3 {}
+T {bias: 2 uA in, about 0.4 uA into pb and 0.55 uA into pf (times M)} -100 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MNB W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=IB}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=IB}

@@ -5,15 +5,12 @@ filt testbench: biquad response, output common mode, both common-mode loops
 vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 0.8
-iib1 0 ib1 2u
+iib1 0 ib1 8u
 iib2 0 ib2 2u
 iib3 0 ib3 2u
 iib4 0 ib4 2u
 iib5 0 ib5 2u
 iib6 0 ib6 2u
-iib7 0 ib7 2u
-iib8 0 ib8 2u
-iib9 0 ib9 2u
 
 * differential input around VCM
 vdm vdm 0 dc 0 ac 0
@@ -26,7 +23,7 @@ ipr1 0 cmo1 dc 0 ac 0
 vpr2 cmo2 cmi2 dc 0 ac 0
 ipr2 0 cmo2 dc 0 ac 0
 
-xf vdd vss inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 cmo1 cmi1 cmo2 cmi2 filt
+xf vdd vss inp inn outp outn vcm ib1 ib2 ib3 ib4 ib5 ib6 cmo1 cmi1 cmo2 cmi2 filt
 cl1 outp 0 2p
 cl2 outn 0 2p
 

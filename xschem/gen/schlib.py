@@ -12,7 +12,7 @@ class Sch:
     def text(self, x, y, s):
         self.lines.append(f"T {{{s}}} {x} {y} 0 0 0.3 0.3 {{}}")
 
-    def mos(self, model, name, x, y, W, L, d, g, s, b, nf=1):
+    def mos(self, model, name, x, y, W, L, d, g, s, b, nf=1, mult=1):
         p = model.startswith('pfet')
         if nf == 1:
             ad = as_ = round(W * 0.29, 4)
@@ -26,7 +26,7 @@ class Sch:
             ps = round(ns * 2 * (wf + 0.29), 4)
         fmt = lambda v: ('%g' % v)
         self.lines.append(
-            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={fmt(W)} L={fmt(L)} nf={nf} mult=1 "
+            f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={fmt(W)} L={fmt(L)} nf={nf} mult={mult} "
             f"ad={fmt(ad)} as={fmt(as_)} pd={fmt(pd)} ps={fmt(ps)} nrd=0 nrs=0 sa=0 sb=0 sd=0 model={model} spiceprefix=X}}")
         dy = 30 if p else -30
         self.lab(x + 20, y + dy, d, 1)
@@ -34,8 +34,9 @@ class Sch:
         self.lab(x + 20, y - dy, s, 1)
         self.lab(x + 20, y, b, 1)
 
-    def stack(self, model, name, x, y, W, L, n, top, bottom, g, b, mid, par=1):
-        # par strings of n devices in series from top to bottom, internal nets mid[1:(n-1)*par]
+    def stack(self, model, name, x, y, W, L, n, top, bottom, g, b, mid, par=1, mult=1):
+        # par strings of n devices in series from top to bottom, internal nets mid[1:(n-1)*par]; mult gives
+        # every device of one string the kit's multiplier, which scales its mismatch as parallel strings would
         if par == 1:
             nets_top = f"{top},{mid}[1:{n-1}]" if n > 2 else f"{top},{mid}"
             nets_bot = f"{mid}[1:{n-1}],{bottom}" if n > 2 else f"{mid},{bottom}"
@@ -50,18 +51,18 @@ class Sch:
         p = model.startswith('pfet')
         # pfet: source on top; nfet: drain on top
         if p:
-            self.mos(model, f"{name}[{n-1}:0]", x, y, W, L, nets_bot, g, nets_top, b)
+            self.mos(model, f"{name}[{n-1}:0]", x, y, W, L, nets_bot, g, nets_top, b, mult=mult)
         else:
-            self.mos(model, f"{name}[{n-1}:0]", x, y, W, L, nets_top, g, nets_bot, b)
+            self.mos(model, f"{name}[{n-1}:0]", x, y, W, L, nets_top, g, nets_bot, b, mult=mult)
 
-    def res(self, name, x, y, W, L, a, bnet, body):
-        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} model=res_high_po spiceprefix=X mult=1}}")
+    def res(self, name, x, y, W, L, a, bnet, body, mult=1):
+        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name} W={W} L={L} model=res_high_po spiceprefix=X mult={mult}}}")
         self.lab(x, y - 30, a, 1)
         self.lab(x, y + 30, bnet, 1)
         self.lab(x - 20, y, body, 0)
 
-    def capa(self, name, x, y, value, a, bnet):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m=1}}")
+    def capa(self, name, x, y, value, a, bnet, mult=1):
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} value={value} m={mult}}}")
         self.lab(x, y - 30, a, 1)
         self.lab(x, y + 30, bnet, 1)
 

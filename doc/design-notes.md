@@ -161,6 +161,16 @@ most 15 uV at ff_hot and 0.8 uV at tt (chopper-period means, outputs of about 17
 45 CPU-seconds at ff_hot, and the clock start at tt no longer fails. The thermopile common mode now ramps with the
 supply too, so the inputs no longer forward-bias the input switches' junctions while VDD is low.
 
+## Cost of a chain transient
+
+With the supply ramp fixed, a 1.2 ms chain transient still took about 6 CPU-minutes under a full machine, and the
+filter held 365 of the chain's 660 transistors. The four unit cells of gm1 became one cell, gmc4, typed out by the
+same script with the kit's multiplier on every device, and the parallel unit stacks of fcm became single stacks with
+the multiplier. The model bin of every device stays that of the unit cell, and the kit scales each device's
+mismatch by 1/sqrt(mult), as it would for parallel copies. blk_filt gives the same figures to the last digit at all
+three corners, and on ten mismatch samples at tt its input-referred offset has a sigma of 1.90 mV against 1.84 mV
+before. The filter drops from 365 to 188 transistors.
+
 ## Settling of the chain benches
 
 The first stage settles with a time constant of about 90 us (133 us at ss, 85 C), so a window 0.4 to 0.6 ms after
