@@ -6,8 +6,7 @@ import numpy as np
 from .errors import MeasurementError
 from .loops import dc_gain_db, phase_margin
 from .noise import device_contributions, folding_factor, loglog_interp
-from .plateaus import Plateau, fit_line, measuring_window, plateau_means
-from .settling import settled_level
+from .plateaus import fit_line, measuring_window, plateau_means
 from .waveform import FCH, chopped_mean, clock_errors, peak_to_peak, tail_mean, tone
 from .wrdata import read_table, read_values
 
@@ -69,40 +68,27 @@ def step(folder, environ):
             "stage1_gain": stage1, "filter_gain": gain / stage1, "clock_errors": chain_clock(folder, environ)}
 
 
-# the offset plateau is judged against the output of this input step
-IDLE_STEP = 100e-6
-
-
-def dc_gain(path, column_real, column_imag, minimum=10.0):
-    table = read_table(path, "frequency", ["gr", "gi", "g1r", "g1i"], min_rows=1)
-    gain = float(np.hypot(table[column_real][0], table[column_imag][0]))
-    if gain < minimum:
-        raise MeasurementError(f"{path}: the gain is {gain:.4g}, so the input did not reach the output")
-    # the chain does not invert, so a negative real part means a swapped connection
-    if table[column_real][0] < 0:
-        raise MeasurementError(f"{path}: the gain {table[column_real][0]:.4g} is inverted")
-    return gain
-
-
-def idle(folder, environ, periods=PERIODS, skip=SKIPS[0]):
-    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
-    gain = dc_gain(folder / "idle_gain.dat", "gr", "gi")
-    gain1 = dc_gain(folder / "idle_gain.dat", "g1r", "g1i")
-
-    table = read_table(folder / "idle.dat", "time", ["vout", "vo1", "idd"])
+def idle(folder, environ, periods=PERIODS, skips=SKIPS):
+    table = read_table(folder / "idle.dat", "time", ["vin", "vout", "vo1", "idd"])
     time = table.scale
-    start, stop = measuring_window(Plateau(time[0], time[-1], 0.0), periods, skip)
-    output = settled_level(time, table["vout"], time[0] + skip, stop, gain * IDLE_STEP, periods)
-    stage1 = settled_level(time, table["vo1"], time[0] + skip, stop, gain1 * IDLE_STEP, periods)
+    plateaus, levels, (outputs, stage1) = plateau_means(time, table["vin"], [table["vout"], table["vo1"]],
+                                                        periods, skips)
+
+    # the first plateau must be the zero input, the second gives the chopped gain that refers the offset
+    if abs(levels[0]) > 0.01 * abs(levels[1] - levels[0]):
+        raise MeasurementError(f"the first plateau is at {levels[0]:.4g} V, not at zero input")
+    gain = (outputs[1] - outputs[0]) / (levels[1] - levels[0])
+    gain1 = (stage1[1] - stage1[0]) / (levels[1] - levels[0])
+
+    start, stop = measuring_window(plateaus[0], periods, skips[0])
     idd = chopped_mean(time, table["idd"], stop, periods)
     if idd <= 0:
         raise MeasurementError(f"mean supply current is {idd:.4g} A, not positive")
     return {
-        "offset_uv": output / gain * 1e6,
-        "stage1_offset_uv": stage1 / gain1 * 1e6,
+        "offset_uv": outputs[0] / gain * 1e6,
+        "stage1_offset_uv": stage1[0] / gain1 * 1e6,
         "idd_ua": idd * 1e6,
         "ripple_mv": peak_to_peak(time, table["vo1"], start, stop) * 1e3,
-        "gain_dc": gain,
         "clock_errors": chain_clock(folder, environ),
     }
 

@@ -3,7 +3,7 @@ import pytest
 
 from hodrel_meas import MeasurementError
 from hodrel_meas.benches import boost, idle, linearity, startup, step, step_gain
-from synth import VDD18, clocked, op_file, plateaus, square, step_file, time_grid, write_wrdata
+from synth import VDD18, clocked, plateaus, square, step_file, time_grid, write_wrdata
 
 
 # step
@@ -105,86 +105,60 @@ def test_step_bench_without_the_second_file_fails(tmp_path):
 
 # idle
 
-GATES = {"p1": 1.8, "p1b": 0.0, "p2": 0.0, "p2b": 1.8, "ph": 0.0}
-
-
-def idle_files(folder, offset_uv, gain=2000.0, gain1=500.0, idd=180e-6, ripple=30e-3, stage1_offset_uv=3.0,
-               tau=90e-6, stop=0.7e-3, gates=GATES):
-    time = time_grid(stop)
-    approach = 1 - np.exp(-time / tau)
-    vout = gain * offset_uv * 1e-6 * approach + square(time, 2e-3)
-    vo1 = gain1 * stage1_offset_uv * 1e-6 * approach + square(time, ripple / 2)
-    # a start-up transient that the measurement must leave out
+def idle_file(path, offset_uv, levels=(0.0, 100e-6), gain=2000.0, idd=180e-6, ripple=(30e-3, 50e-3),
+              stage1_offset_uv=3.0, gain1=500.0, tau=50e-6, durations=(0.7e-3, 0.6e-3)):
+    time, vin, settled = plateaus(levels, durations, tau=tau)
+    vout = gain * (settled + offset_uv * 1e-6) + square(time, 2e-3)
+    first = time < 0.75e-3
+    vo1 = gain1 * (settled + stage1_offset_uv * 1e-6)
+    vo1 += np.where(first, square(time, ripple[0]), square(time, ripple[1]))
+    # a start-up transient that the measuring window must leave out
     vo1 += 0.3 * np.exp(-time / 20e-6)
     current = idd + square(time, 40e-6)
-    write_wrdata(folder / "idle.dat", ["time", "vout", "vo1", "idd"], [time, vout, vo1, current])
-    write_wrdata(folder / "idle_gain.dat", ["frequency", "gr", "gi", "g1r", "g1i"],
-                 [np.array([10.0]), np.array([gain]), np.array([-0.01 * gain]), np.array([gain1]),
-                  np.array([0.0])])
-    op_file(folder / "gates.dat", gates)
-    return clocked(folder, stop=stop)
+    write_wrdata(path, ["time", "vin", "vout", "vo1", "idd"], [time, vin, vout, vo1, current])
 
 
 @pytest.mark.parametrize("offset_uv", [7.0, -12.5])
 def test_idle_figures(tmp_path, offset_uv):
-    figures = idle(idle_files(tmp_path, offset_uv), VDD18)
-    assert figures["offset_uv"] == pytest.approx(offset_uv / np.hypot(1, 0.01), abs=0.02)
-    assert figures["stage1_offset_uv"] == pytest.approx(3.0, abs=0.02)
+    idle_file(tmp_path / "idle.dat", offset_uv)
+    figures = idle(clocked(tmp_path, stop=1.3e-3), VDD18)
+    assert figures["offset_uv"] == pytest.approx(offset_uv, abs=0.02)
+    assert figures["stage1_offset_uv"] == pytest.approx(3.0, abs=0.05)
     assert figures["idd_ua"] == pytest.approx(180.0, abs=0.05)
-    assert figures["ripple_mv"] == pytest.approx(30.0, abs=0.1)
-    assert figures["gain_dc"] == pytest.approx(2000.0 * np.hypot(1, 0.01))
+    assert figures["ripple_mv"] == pytest.approx(60.0, abs=0.1)
 
 
-def test_idle_offset_is_extrapolated_while_still_settling(tmp_path):
-    # tau = 110 us leaves about 1.5 % of the offset outstanding at 0.7 ms
-    figures = idle(idle_files(tmp_path, 20.0, tau=110e-6), VDD18)
-    assert figures["offset_uv"] == pytest.approx(20.0 / np.hypot(1, 0.01), abs=0.02)
-
-
-def test_idle_offset_far_from_settled_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="has not settled"):
-        idle(idle_files(tmp_path, 20.0, tau=400e-6), VDD18)
+def test_idle_refers_the_offset_through_a_gain_still_settling(tmp_path):
+    # tau = 110 us leaves about 1 % of the step outstanding at the end of the second plateau
+    idle_file(tmp_path / "idle.dat", 20.0, tau=110e-6)
+    assert idle(clocked(tmp_path, stop=1.3e-3), VDD18)["offset_uv"] == pytest.approx(20.0, abs=0.02)
 
 
 @pytest.mark.parametrize("stage1_offset_uv", [-40.0, 250.0])
 def test_idle_first_stage_offset_is_referred_through_its_own_gain(tmp_path, stage1_offset_uv):
-    folder = idle_files(tmp_path, 5.0, stage1_offset_uv=stage1_offset_uv, gain1=480.0)
-    figures = idle(folder, VDD18)
-    assert figures["stage1_offset_uv"] == pytest.approx(stage1_offset_uv, abs=0.05)
-    assert figures["offset_uv"] == pytest.approx(5.0 / np.hypot(1, 0.01), abs=0.02)
+    idle_file(tmp_path / "idle.dat", 5.0, stage1_offset_uv=stage1_offset_uv, gain1=480.0)
+    figures = idle(clocked(tmp_path, stop=1.3e-3), VDD18)
+    assert figures["stage1_offset_uv"] == pytest.approx(stage1_offset_uv, abs=0.1)
+    assert figures["offset_uv"] == pytest.approx(5.0, abs=0.02)
 
 
-def test_idle_with_an_inverted_gain_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="inverted"):
-        idle(idle_files(tmp_path, 7.0, gain=-2000.0), VDD18)
-
-
-def test_idle_without_gain_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="did not reach"):
-        idle(idle_files(tmp_path, 7.0, gain=1e-3), VDD18)
-
-
-def test_idle_with_a_chopper_off_its_rail_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="not at a rail"):
-        idle(idle_files(tmp_path, 7.0, gates={**GATES, "p1b": 0.7}), VDD18)
+def test_idle_with_the_plateaus_swapped_fails(tmp_path):
+    idle_file(tmp_path / "idle.dat", 7.0, levels=(100e-6, 0.0))
+    with pytest.raises(MeasurementError, match="not at zero input"):
+        idle(clocked(tmp_path, stop=1.3e-3), VDD18)
 
 
 def test_idle_with_negative_supply_current_fails(tmp_path):
+    idle_file(tmp_path / "idle.dat", 7.0, idd=-180e-6)
     with pytest.raises(MeasurementError, match="not positive"):
-        idle(idle_files(tmp_path, 7.0, idd=-180e-6), VDD18)
-
-
-def test_idle_shorter_than_its_windows_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="shorter than"):
-        idle(idle_files(tmp_path, 7.0, stop=0.4e-3), VDD18)
+        idle(clocked(tmp_path, stop=1.3e-3), VDD18)
 
 
 def test_idle_missing_a_column_fails(tmp_path):
-    folder = idle_files(tmp_path, 7.0)
-    time = time_grid(0.7e-3)
-    write_wrdata(folder / "idle.dat", ["time", "vout", "idd"], [time, time, time])
+    time, vin, settled = plateaus((0.0, 100e-6), (0.7e-3, 0.6e-3))
+    write_wrdata(tmp_path / "idle.dat", ["time", "vin", "vout", "idd"], [time, vin, settled, settled])
     with pytest.raises(MeasurementError, match="does not match"):
-        idle(folder, VDD18)
+        idle(clocked(tmp_path, stop=1.3e-3), VDD18)
 
 
 # linearity

@@ -173,10 +173,20 @@ before. The filter drops from 365 to 188 transistors.
 
 ## Settling of the chain benches
 
-The first stage settles with a time constant of about 90 us (133 us at ss, 85 C), so a window 0.4 to 0.6 ms after
-a step read the gain 0.67 % low at tt. Every plateau is now judged by its chopper-period means: a last window of eight
-periods that differs from the one before by at most 0.05 % of the step counts as settled, and otherwise one
-exponential is fitted from 50 us after the step (0.2 ms into the start-up plateau). The fit is taken only if its rms
-residual is under 0.01 % of the step, the fitted span covers three time constants, and the correction stays under 2 %
-of the step; a plateau that passes neither test fails its measurement. The plateaus are 0.7 ms for the start-up and
-0.5 ms for every later level.
+The first stage settles with a time constant of about 96 us at tt and 117 us at ss_cold, so the window 0.4 to 0.6 ms
+after a step read the gain 0.67 % low at tt. Every plateau is now judged by its chopper-period means. A last window of
+eight periods that differs from the one before by at most 0.05 % of the step counts as settled. Otherwise one
+exponential is fitted from 0.2 ms after the step (0.25 ms into the start-up plateau), and its final value is taken
+only if its rms residual is under 0.01 % of the step, the fitted span covers three time constants, and the
+correction stays under 2 % of the step. A plateau that passes neither test fails its measurement. The 0.2 ms leave
+out the filter's own response, which still left a residual of 0.2 % of the step when the fit began 50 us after it.
+The plateaus are 0.7 ms for the start-up and 0.6 ms for every later level.
+
+With R2 of 254 units the fitted gains are 1992 at tt, 1954 at ss_cold and 2001 at ff_hot (step, 75 kOhm), where the
+windows alone read 1965, 1891 and 1978. Their midpoint, 1978, sits at the centre of the row's 1900 to 2060, so R2
+stays at 254 units.
+
+The gain at 2 kHz that refers the psrr tone comes from an .ac of the same deck with static choppers, after the
+transient. A trial that took the idle bench's gain the same way read 2045 at tt against 1992 chopped: the static gain
+leaves out the buffers' settling after each chopper edge and the chopping of R2's capacitance. That would have
+referred the offset through a gain 2.6 % too high, so idle keeps its second plateau and the chopped gain.
