@@ -4,43 +4,43 @@ K {}
 V {}
 S {}
 E {}
-T {input chopper X1: minimal switches, their junctions load the inputs} -100 -1160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MX1A W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input chopper X1: W2 lvt switches, whose on-resistance noise led at ss_cold with W1; their junctions load the inputs} -100 -1160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -1000 0 0 {name=MX1A W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 1 {name=l1 lab=INP}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 lab=P1}
 C {lab_pin.sym} 20 -970 0 1 {name=l3 lab=XP}
 C {lab_pin.sym} 20 -1000 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MX1B W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1000 0 0 {name=MX1B W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -1030 0 1 {name=l5 lab=INP}
 C {lab_pin.sym} 180 -1000 0 0 {name=l6 lab=P1B}
 C {lab_pin.sym} 220 -970 0 1 {name=l7 lab=XP}
 C {lab_pin.sym} 220 -1000 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -1000 0 0 {name=MX1C W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -1000 0 0 {name=MX1C W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -1030 0 1 {name=l9 lab=INN}
 C {lab_pin.sym} 380 -1000 0 0 {name=l10 lab=P1}
 C {lab_pin.sym} 420 -970 0 1 {name=l11 lab=XN}
 C {lab_pin.sym} 420 -1000 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1000 0 0 {name=MX1D W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -1000 0 0 {name=MX1D W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -1030 0 1 {name=l13 lab=INN}
 C {lab_pin.sym} 580 -1000 0 0 {name=l14 lab=P1B}
 C {lab_pin.sym} 620 -970 0 1 {name=l15 lab=XN}
 C {lab_pin.sym} 620 -1000 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -1000 0 0 {name=MX1E W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -1000 0 0 {name=MX1E W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -1030 0 1 {name=l17 lab=INP}
 C {lab_pin.sym} 780 -1000 0 0 {name=l18 lab=P2}
 C {lab_pin.sym} 820 -970 0 1 {name=l19 lab=XN}
 C {lab_pin.sym} 820 -1000 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1000 0 0 {name=MX1F W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -1000 0 0 {name=MX1F W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -1030 0 1 {name=l21 lab=INP}
 C {lab_pin.sym} 980 -1000 0 0 {name=l22 lab=P2B}
 C {lab_pin.sym} 1020 -970 0 1 {name=l23 lab=XN}
 C {lab_pin.sym} 1020 -1000 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=MX1G W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1000 0 0 {name=MX1G W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -1030 0 1 {name=l25 lab=INN}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l26 lab=P2}
 C {lab_pin.sym} 1220 -970 0 1 {name=l27 lab=XP}
 C {lab_pin.sym} 1220 -1000 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1000 0 0 {name=MX1H W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1000 0 0 {name=MX1H W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -1030 0 1 {name=l29 lab=INN}
 C {lab_pin.sym} 1380 -1000 0 0 {name=l30 lab=P2B}
 C {lab_pin.sym} 1420 -970 0 1 {name=l31 lab=XP}
@@ -99,34 +99,50 @@ C {lab_pin.sym} 820 -430 0 1 {name=l69 lab=T2}
 C {lab_pin.sym} 780 -400 0 0 {name=l70 lab=FBN}
 C {lab_pin.sym} 820 -370 0 1 {name=l71 lab=CB2}
 C {lab_pin.sym} 820 -400 0 1 {name=l72 lab=T2}
-T {nmos loads 100 um2 for flicker, w/l 4 keeps vdsat near 0.12 V} -100 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {nmos loads 400 um2 for flicker, w/l 4 keeps vdsat near 0.12 V, 4 kohm degeneration takes 45 mV and cuts their noise and gds} -100 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=40 L=10 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l73 lab=D1}
 C {lab_pin.sym} -20 -100 0 0 {name=l74 lab=D1}
-C {lab_pin.sym} 20 -70 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 20 -70 0 1 {name=l75 lab=SL1A}
 C {lab_pin.sym} 20 -100 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=ML1B W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=ML1B W=40 L=10 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l77 lab=BO1}
 C {lab_pin.sym} 180 -100 0 0 {name=l78 lab=D1}
-C {lab_pin.sym} 220 -70 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 220 -70 0 1 {name=l79 lab=SL1B}
 C {lab_pin.sym} 220 -100 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=ML2A W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=ML2A W=40 L=10 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l81 lab=D2}
 C {lab_pin.sym} 580 -100 0 0 {name=l82 lab=D2}
-C {lab_pin.sym} 620 -70 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 620 -70 0 1 {name=l83 lab=SL2A}
 C {lab_pin.sym} 620 -100 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=ML2B W=20 L=5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=ML2B W=40 L=10 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l85 lab=BO2}
 C {lab_pin.sym} 780 -100 0 0 {name=l86 lab=D2}
-C {lab_pin.sym} 820 -70 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 820 -70 0 1 {name=l87 lab=SL2B}
 C {lab_pin.sym} 820 -100 0 1 {name=l88 lab=VSS}
-T {followers at I0 = 20 uA, each well on its own source, short and wide for headroom over the loads} -100 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MF1 W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 -10 0 0 {name=RL1A W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -40 0 1 {name=l330 lab=SL1A}
+C {lab_pin.sym} 0 20 0 1 {name=l331 lab=VSS}
+C {lab_pin.sym} -20 -10 0 0 {name=l332 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 -10 0 0 {name=RL1B W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -40 0 1 {name=l333 lab=SL1B}
+C {lab_pin.sym} 200 20 0 1 {name=l334 lab=VSS}
+C {lab_pin.sym} 180 -10 0 0 {name=l335 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 -10 0 0 {name=RL2A W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -40 0 1 {name=l336 lab=SL2A}
+C {lab_pin.sym} 600 20 0 1 {name=l337 lab=VSS}
+C {lab_pin.sym} 580 -10 0 0 {name=l338 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 -10 0 0 {name=RL2B W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -40 0 1 {name=l339 lab=SL2B}
+C {lab_pin.sym} 800 20 0 1 {name=l340 lab=VSS}
+C {lab_pin.sym} 780 -10 0 0 {name=l341 lab=VSS}
+T {followers at I0 = 20 uA, each well on its own source, W/L 800 lifts the buffer outputs 20 mV over the loads at ss_cold} -100 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MF1 W=400 L=0.5 nf=40 mult=1 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l89 lab=SP}
 C {lab_pin.sym} -20 200 0 0 {name=l90 lab=BO1}
 C {lab_pin.sym} 20 230 0 1 {name=l91 lab=DP}
 C {lab_pin.sym} 20 200 0 1 {name=l92 lab=SP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MF2 W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MF2 W=400 L=0.5 nf=40 mult=1 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l93 lab=SN}
 C {lab_pin.sym} 580 200 0 0 {name=l94 lab=BO2}
 C {lab_pin.sym} 620 230 0 1 {name=l95 lab=DN}
@@ -226,18 +242,18 @@ C {lab_pin.sym} 1820 -370 0 1 {name=l313 lab=BO2}
 C {lab_pin.sym} 1780 -400 0 0 {name=l314 lab=IB}
 C {lab_pin.sym} 1820 -430 0 1 {name=l315 lab=CB2}
 C {lab_pin.sym} 1820 -400 0 1 {name=l316 lab=T2}
-T {buffer compensation: 1.6 pF sets the dominant pole, 8 kohm adds a zero near 12 MHz that keeps the common-mode loop of both buffers stable} 1200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CO1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {buffer compensation: 1 pF sets the dominant pole, 13 kohm adds a zero near 12 MHz that keeps the common-mode loop of both buffers stable} 1200 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CO1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 1 {name=l317 lab=BO1}
 C {lab_pin.sym} 1200 -70 0 1 {name=l318 lab=ZB1}
-C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=RZ1 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=RZ1 W=0.5 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -130 0 1 {name=l319 lab=ZB1}
 C {lab_pin.sym} 1400 -70 0 1 {name=l320 lab=VSS}
 C {lab_pin.sym} 1380 -100 0 0 {name=l321 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CO2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CO2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l322 lab=BO2}
 C {lab_pin.sym} 1600 -70 0 1 {name=l323 lab=ZB2}
-C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -130 0 1 {name=l324 lab=ZB2}
 C {lab_pin.sym} 1800 -70 0 1 {name=l325 lab=VSS}
 C {lab_pin.sym} 1780 -100 0 0 {name=l326 lab=VSS}

@@ -1,4 +1,4 @@
-fe_core headroom: input common mode swept with static choppers
+fe_core headroom and buffer loop gain with static choppers
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -18,12 +18,18 @@ vtap tc 0 1.2
 * buffer loops closed, 10 uV differential input
 vdiff inp cmi 5u
 vdiff2 cmi inn 5u
-xdut vdd vss inp inn p1 p1b p2 p2b sp sn sp sn dp dn tc tc tc bst ib fe_core
+
+* buffer loops broken by a series voltage probe and a shunt current probe, both zero at dc
+vbufp sp fbp dc 0 ac 0
+vbufn sn fbn dc 0 ac 0
+ibufp 0 sp dc 0 ac 0
+ibufn 0 sn dc 0 ac 0
+xdut vdd vss inp inn p1 p1b p2 p2b fbp fbn sp sn dp dn tc tc tc bst ib fe_core
 
 .control
 set num_threads=1
 let devices = 0
-save v(sp) v(sn) v(inp) v(cmi)
+save v(sp) v(sn) v(inp) v(cmi) i(vbufp) i(vbufn)
 + @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xmt2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xmft.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmft.msky130_fd_pr__pfet_01v8[vdsat]
@@ -134,6 +140,33 @@ let ml2b_mv = m_ml2b[centre]
 let mf1_mv = m_mf1[centre]
 let mf2_mv = m_mf2[centre]
 print mt1_mv mt2_mv mft_mv ma1_mv mb1_mv ma2_mv mb2_mv mc1a_mv mc1b_mv mc2a_mv mc2b_mv ml1a_mv ml1b_mv ml2a_mv ml2b_mv mf1_mv mf2_mv
+* differential loop gain of both buffers at vcmi = 0.85 V, T = (vx - ix)/(1 - vx + ix), summing nodes held
+alter @vbufp[acmag] = 1
+alter @vbufn[acmag] = 1
+alter @vbufn[acphase] = 180
+ac dec 20 10 1g
+let vx = (v(sp) - v(sn))/2
+set pv = $curplot
+alter @vbufp[acmag] = 0
+alter @vbufn[acmag] = 0
+alter @ibufp[acmag] = 1
+alter @ibufn[acmag] = 1
+alter @ibufn[acphase] = 180
+ac dec 20 10 1g
+let ix = (i(vbufp) - i(vbufn))/2
+let loop = ({$pv}.vx - ix)/(1 - {$pv}.vx + ix)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+if loop_db[0] le 0
+  echo "error: the differential buffer loop gain is below unity at 10 Hz"
+  quit 1
+end
+meas ac buf_ugf_hz when loop_db=0 fall=1
+meas ac buf_fch_db find loop_db at=80e3
+meas ac buf_ugf_deg find loop_deg at=buf_ugf_hz
+let buf_dc_db = loop_db[0]
+let buf_ugf_mhz = buf_ugf_hz/1e6
+print buf_dc_db buf_fch_db buf_ugf_mhz
 .endc
 
 .end
