@@ -99,23 +99,23 @@ C {lab_pin.sym} 820 -430 0 1 {name=l69 lab=T2}
 C {lab_pin.sym} 780 -400 0 0 {name=l70 lab=FBN}
 C {lab_pin.sym} 820 -370 0 1 {name=l71 lab=CB2}
 C {lab_pin.sym} 820 -400 0 1 {name=l72 lab=T2}
-T {nmos loads 400 um2 for flicker, w/l 4 keeps vdsat near 0.12 V, 4 kohm degeneration takes 45 mV and cuts their noise and gds} -100 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=40 L=10 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {nmos loads 196 um2 for flicker, w/l 4 keeps vdsat near 0.12 V, 4 kohm degeneration takes 45 mV and cuts their noise and gds; larger loads put the mirror pole under the common-mode crossing} -100 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=28 L=7 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l73 lab=D1}
 C {lab_pin.sym} -20 -100 0 0 {name=l74 lab=D1}
 C {lab_pin.sym} 20 -70 0 1 {name=l75 lab=SL1A}
 C {lab_pin.sym} 20 -100 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=ML1B W=40 L=10 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=ML1B W=28 L=7 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l77 lab=BO1}
 C {lab_pin.sym} 180 -100 0 0 {name=l78 lab=D1}
 C {lab_pin.sym} 220 -70 0 1 {name=l79 lab=SL1B}
 C {lab_pin.sym} 220 -100 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=ML2A W=40 L=10 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=ML2A W=28 L=7 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l81 lab=D2}
 C {lab_pin.sym} 580 -100 0 0 {name=l82 lab=D2}
 C {lab_pin.sym} 620 -70 0 1 {name=l83 lab=SL2A}
 C {lab_pin.sym} 620 -100 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=ML2B W=40 L=10 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=ML2B W=28 L=7 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l85 lab=BO2}
 C {lab_pin.sym} 780 -100 0 0 {name=l86 lab=D2}
 C {lab_pin.sym} 820 -70 0 1 {name=l87 lab=SL2B}
@@ -136,13 +136,13 @@ C {sky130_fd_pr/res_high_po.sym} 800 -10 0 0 {name=RL2B W=0.5 L=5 model=res_high
 C {lab_pin.sym} 800 -40 0 1 {name=l339 lab=SL2B}
 C {lab_pin.sym} 800 20 0 1 {name=l340 lab=VSS}
 C {lab_pin.sym} 780 -10 0 0 {name=l341 lab=VSS}
-T {followers at I0 = 20 uA, each well on its own source, W/L 800 lifts the buffer outputs 20 mV over the loads at ss_cold} -100 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MF1 W=400 L=0.5 nf=40 mult=1 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {followers at I0 = 20 uA, each well on its own source, short and wide for headroom over the loads} -100 40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MF1 W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l89 lab=SP}
 C {lab_pin.sym} -20 200 0 0 {name=l90 lab=BO1}
 C {lab_pin.sym} 20 230 0 1 {name=l91 lab=DP}
 C {lab_pin.sym} 20 200 0 1 {name=l92 lab=SP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MF2 W=400 L=0.5 nf=40 mult=1 ad=58 as=60.9 pd=411.6 ps=432.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MF2 W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l93 lab=SN}
 C {lab_pin.sym} 580 200 0 0 {name=l94 lab=BO2}
 C {lab_pin.sym} 620 230 0 1 {name=l95 lab=DN}
