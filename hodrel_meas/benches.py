@@ -15,7 +15,7 @@ PERIODS = 8
 
 # left out of a plateau before its settling is fitted: the start-up on the first, and on every later one
 # the filter's own step response, which is down to 0.01 % of the step after about 0.15 ms
-SKIPS = (0.25e-3, 0.2e-3)
+SKIPS = (0.3e-3, 0.2e-3)
 PSRR_TONE = 2e3
 LINEARITY_LEVELS = 5
 RAIL_SHARE = 0.05

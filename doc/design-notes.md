@@ -24,6 +24,13 @@ error as track_085_pct).
 A capacitor at the centre of R1 was tried first, since it loads only the common mode. It made the common-mode margin
 worse, because it adds a lag between 3 and 10 MHz right where the loop crosses.
 
+The degenerated loads of the noise fix raise the differential loop gain at DC to 38.7, 35.2 and 36.7 dB at tt,
+ss_cold and ff_hot (loops), and the compensation became 1 pF with 13 kOhm, which gives a differential unity-gain
+frequency of 4.4, 3.5 and 5.2 MHz and common-mode margins of 82, 76 and 83 degrees. The plan's 52 dB is not reached.
+At ss_cold the load output resistance is limited by its small Vds, and at ff_hot the pair cascodes keep only about
+90 mV. Longer cascodes (W200 L1) or larger loads cut the common-mode margin to 44 to 54 degrees. blk_fe prints the
+differential loop gain as buf_dc_db, buf_fch_db and buf_ugf_mhz.
+
 ## Feedback pair tails shunted R2
 
 The first-stage gain was 446 at tt and 286 at ss_cold in a static .op of cfia, against 500.
@@ -108,10 +115,21 @@ gives (500/k) Cb of about 0.7 Cp.
 
 ## Noise
 
-The noise bench gave 44.4 nV/rtHz at tt against 40. A .noise run over 78 to 82 kHz attributes about 17 nV/rtHz to each
-of the four NMOS loads of the buffers (13 thermal, 12 flicker) and 11 nV/rtHz to each split signal device of fc_out,
-against 8 nV/rtHz for each pair device. The loads run at 10 uA with W/L = 4, so their gm is 0.76 of the pair's; their
-length cannot grow much because the buffer output sits only 0.25 V above VSS at ss_cold.
+The noise bench gave 44.4, 46.9 and 43.7 nV/rtHz at tt, ss_cold and ff_hot against 40. Each of the four NMOS loads of
+the buffers gave about 17 nV/rtHz at fch (13 thermal, 12 flicker), and at ss_cold the input switches gave 14.3 (PMOS)
+and 8.4 (NMOS) each, because at 1.71 V and -40 C the W1 switches have tens of kilohms of on-resistance in series with
+the pair gates.
+
+Fix: each load has a 4 kOhm source resistor (one res_high_po unit), which takes about 45 mV and lowers both the
+thermal and flicker current noise of the load by 1 + gm Rs. The loads grew from W20 L5 to W28 L7 at the same W/L. The
+input switches are W2, with lvt NMOS. The loads now give 8.5 to 9.3 nV/rtHz each, the resistors 4.3, the switches 5.9
+or less, and the bench gives 34.1, 32.9 and 34.6 nV/rtHz. The pair devices (7.4 to 8.7 each) and the split devices
+of fc_out are now the largest terms. The low side of the fe_core window at ss_cold fell from 120 to 70 mV (blk_fe),
+because the degeneration drop adds to the load's Vds at the buffer output.
+
+Loads of W40 L10 were quieter (32.2 to 34.0 nV/rtHz). In the loops bench they cut the common-mode margin of the
+buffer loops to 51 to 54 degrees, because their gate capacitance puts the mirror pole under the common-mode crossing.
+The stand-alone fe_core loop bench, whose summing nodes are held by sources, did not show this.
 
 ## Filter offset
 
@@ -176,7 +194,7 @@ before. The filter drops from 365 to 188 transistors.
 The first stage settles with a time constant of about 96 us at tt and 117 us at ss_cold, so the window 0.4 to 0.6 ms
 after a step read the gain 0.67 % low at tt. Every plateau is now judged by its chopper-period means. A last window of
 eight periods that differs from the one before by at most 0.05 % of the step counts as settled. Otherwise one
-exponential is fitted from 0.2 ms after the step (0.25 ms into the start-up plateau), and its final value is taken
+exponential is fitted from 0.2 ms after the step (0.3 ms into the start-up plateau), and its final value is taken
 only if its rms residual is under 0.01 % of the step, the fitted span covers three time constants, and the
 correction stays under 2 % of the step. A plateau that passes neither test fails its measurement. The 0.2 ms leave
 out the filter's own response, which still left a residual of 0.2 % of the step when the fit began 50 us after it.
