@@ -224,6 +224,20 @@ def startup(folder, environ):
     return {"iref_ua": min(currents) * 1e6}
 
 
+def stage1_static(folder, environ):
+    """First-stage offset with every chopper held in phase A, referred through the static gain."""
+    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
+    values = dict(read_values(folder / "static_op.dat"))
+    if "vo1" not in values:
+        raise MeasurementError(f"{folder / 'static_op.dat'} holds no vo1")
+    output = values["vo1"]
+    response = read_table(folder / "static_gain.dat", "frequency", ["g1r", "g1i"], min_rows=1)
+    gain = float(np.hypot(response["g1r"][0], response["g1i"][0]))
+    if gain < 10 or response["g1r"][0] < 0:
+        raise MeasurementError(f"the static first-stage gain is {response['g1r'][0]:.4g}, not a positive gain")
+    return {"core_offset_mv": output / gain * 1e3, "static_gain": gain}
+
+
 BENCHES = {
     "step": step,
     "idle": idle,
@@ -233,4 +247,5 @@ BENCHES = {
     "loops": loops,
     "boost": boost,
     "startup": startup,
+    "stage1_static": stage1_static,
 }
