@@ -15,10 +15,11 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
-# gmc and fcm are typed out by scripts, which are the sources to edit
+# gmc, fcm and fc_out are typed out by scripts, which are the sources to edit
 schematics:
 	python3 xschem/gen/gen_gmc.py xschem/gmc.sch
 	python3 xschem/gen/gen_fcm.py xschem/fcm.sch
+	python3 xschem/gen/gen_fc_out.py xschem/fc_out.sch
 
 test:
 	python3 -m pytest -q tests

@@ -1,4 +1,4 @@
-fc_out testbench: static phase 1, output common mode, transimpedance, cmfb loop
+fc_out testbench: static phase 1, output common mode, headroom, transimpedance, cmfb loop
 
 .param lcm=1e12 ccm=1
 
@@ -39,6 +39,45 @@ let o1cm_v = (v(o1p) + v(o1n))/2
 let idd_ua = -i(vdd)*1e6
 set o1cm_op = $&o1cm_v
 print o1cm_v idd_ua v(o1p) v(o1n) v(cmo) v(sp) v(xdut.hp) v(xdut.qp) v(xdut.bp) v(xdut.vcn1) v(xdut.vcn2) v(xdut.vcp)
+
+* headroom: vds over vdsat of every device, in mV, and the worst one by name; the switches of X2 and X3
+* (mx2a to mx3h) are left out, as they work in triode with almost no vds by design
+let fcout_margin_mv = 1e9
+set fcout_worst = none
+foreach d mnb mnp mnq mnv msp msn map man mdp mdn mcp mcn mosp mosn mct1 mct2 mnt
+  let mg = 1e3*(abs(@m.xdut.x{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.x{$d}.msky130_fd_pr__nfet_01v8[vdsat]))
+  echo "headroom x$d $&mg mV"
+  if mg < fcout_margin_mv
+    let fcout_margin_mv = mg
+    set fcout_worst = x$d
+  end
+end
+foreach d mcm1 mcm2 mcm3 mcm4
+  let mg = 1e3*(abs(@m.xdut.x{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.x{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  echo "headroom x$d $&mg mV"
+  if mg < fcout_margin_mv
+    let fcout_margin_mv = mg
+    set fcout_worst = x$d
+  end
+end
+foreach d mpb mpv mpt
+  let mg = 1e3*(abs(@m.xdut.x{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.x{$d}.msky130_fd_pr__pfet_01v8[vdsat]))
+  echo "headroom x$d $&mg mV"
+  if mg < fcout_margin_mv
+    let fcout_margin_mv = mg
+    set fcout_worst = x$d
+  end
+end
+foreach d mpc mlp mln mqp mqn mop mon mcd
+  let mg = 1e3*(abs(@m.xdut.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  echo "headroom x$d $&mg mV"
+  if mg < fcout_margin_mv
+    let fcout_margin_mv = mg
+    set fcout_worst = x$d
+  end
+end
+echo "headroom: worst device $fcout_worst"
+print fcout_margin_mv
 
 tf v(o1p,o1n) iid
 let zt_mohm = transfer_function*1e-6

@@ -82,7 +82,7 @@ to doc/records.
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: iref, nonov, chop, fe_core, fb_gm, fc_out, gmc, fcm (gmc and fcm are typed out by the scripts in xschem/gen, run by `make schematics`) |
+| xschem/ | leaf cells: iref, nonov, chop, fe_core, fb_gm, fc_out, gmc, fcm (gmc, fcm and fc_out are typed out by the scripts in xschem/gen, run by `make schematics`) |
 | spice/ | hand-written levels: clkgen, cfia, filt, hodrel |
 | benches/ | chain benches, block benches (benches/blocks) and shared bench parts |
 | hodrel_meas/ | measurements run after the chain benches |
