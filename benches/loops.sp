@@ -23,8 +23,12 @@ vmainp o1p fbip dc 0 ac 0
 vmainn o1n fbin dc 0 ac 0
 imainp 0 o1p dc 0 ac 0
 imainn 0 o1n dc 0 ac 0
-vcmfb cmo cmi_fc dc 0 ac 0
+vcmfb cmo cmx dc 0 ac 0
 icmfb 0 cmo dc 0 ac 0
+
+* the common-mode feedback opens in ac only when lcmfb and ccmfb are raised, since neither moves the operating point
+lcmfb cmx cmi_fc 1p
+ccmfb cmi_fc 0 1e-21
 vfcm1 cmo1 cmi1 dc 0 ac 0
 ifcm1 0 cmo1 dc 0 ac 0
 vfcm2 cmo2 cmi2 dc 0 ac 0
@@ -103,7 +107,12 @@ wrdata loops_main.dat lr li
 alter @imainp[acmag] = 0
 alter @imainn[acmag] = 0
 
-* first-stage common-mode feedback
+* whole common-mode loop of the first stage
+* The output common mode returns along two paths, through the cmfb sense pairs to CMO and the loads, and through X4,
+* the feedback-pair tails and the summing nodes. The break at CMO opens the first, and the second stays closed
+* inside it, so this return ratio is that of the whole loop as long as the second path is stable on its own. Its
+* gain is read next at a common-mode break of FBIP and FBIN with the cmfb open in ac, and while it stays below 1 at
+* every frequency it cannot put a right-half-plane pole into the return ratio at CMO.
 alter @vcmfb[acmag] = 1
 ac dec 20 0.01 1g
 let vx = v(cmo)
@@ -116,6 +125,33 @@ let lr = real(l)
 let li = imag(l)
 wrdata loops_cmfb.dat lr li
 alter @icmfb[acmag] = 0
+
+* parasitic common-mode loop through the feedback-pair tails, cmfb open in ac
+alter lcmfb = 1e12
+alter ccmfb = 1
+
+* the differential run above left both n-side probes at 180 degrees, which would cancel a common-mode injection
+alter @vmainn[acphase] = 0
+alter @imainn[acphase] = 0
+alter @vmainp[acmag] = 1
+alter @vmainn[acmag] = 1
+ac dec 20 0.01 1g
+let vx = (v(o1p) + v(o1n))/2
+set pv = $curplot
+alter @vmainp[acmag] = 0
+alter @vmainn[acmag] = 0
+alter @imainp[acmag] = 1
+alter @imainn[acmag] = 1
+ac dec 20 0.01 1g
+let ix = (i(vmainp) + i(vmainn))/2
+let l = ({$pv}.vx - ix)/(1 - {$pv}.vx + ix)
+let lr = real(l)
+let li = imag(l)
+wrdata loops_cmpar.dat lr li
+alter @imainp[acmag] = 0
+alter @imainn[acmag] = 0
+alter lcmfb = 1p
+alter ccmfb = 1e-21
 
 * one common-mode control per filter node
 alter @vfcm1[acmag] = 1

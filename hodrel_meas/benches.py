@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from .errors import MeasurementError
-from .loops import dc_gain_db, phase_margin
+from .loops import dc_gain_db, largest_gain, phase_margin, whole_loop_margin
 from .noise import device_contributions, folding_factor, loglog_interp
 from .plateaus import Plateau, fit_line, measuring_window, plateau_means
 from .settling import settled_level
@@ -190,6 +190,12 @@ def filter_margin(folder):
     return min(phase_margin(*loop_gain(path)) for path in paths)
 
 
+def common_mode_margin(folder):
+    # the feedback-pair path sits inside the loop broken at CMO, so its own gain decides whether that margin counts
+    inner = largest_gain(*loop_gain(folder / "loops_cmpar.dat"))
+    return whole_loop_margin(*loop_gain(folder / "loops_cmfb.dat"), inner)
+
+
 def loops(folder, environ):
     # a static chopper off its rail voids every loop, so that check stops the bench
     check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
@@ -200,7 +206,8 @@ def loops(folder, environ):
         "buf_pm_deg": measured(lambda: min(phase_margin(*loop_gain(folder / name)) for name in buffers)),
         "main_pm_deg": measured(lambda: phase_margin(*loop_gain(folder / "loops_main.dat"))),
         "main_dc_db": measured(lambda: dc_gain_db(loop_gain(folder / "loops_main.dat")[1])),
-        "cmfb_pm_deg": measured(lambda: phase_margin(*loop_gain(folder / "loops_cmfb.dat"))),
+        "cmfb_pm_deg": measured(lambda: common_mode_margin(folder)),
+        "cmpar_gain": measured(lambda: largest_gain(*loop_gain(folder / "loops_cmpar.dat"))),
         "fcm_pm_deg": measured(lambda: filter_margin(folder)),
     }
 

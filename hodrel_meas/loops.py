@@ -47,3 +47,26 @@ def dc_gain_db(loop):
     if loop[0] == 0:
         raise MeasurementError("loop gain is zero at the lowest frequency")
     return 20 * math.log10(abs(loop[0]))
+
+
+def largest_gain(frequency, loop):
+    """Largest |L| over the sweep, for a loop that must stay below 1 at every frequency."""
+    if len(loop) == 0:
+        raise MeasurementError("the loop gain has no points")
+    magnitude = np.abs(loop)
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasurementError("the loop gain is not finite at some frequency")
+    return float(magnitude.max())
+
+
+def whole_loop_margin(frequency, loop, inner_gain):
+    """Phase margin at one break of a loop that holds a second, inner loop.
+
+    The margin counts only while the inner loop's gain stays below 1 at every frequency, since otherwise
+    the inner loop can be unstable on its own and the return ratio at the break has right-half-plane poles.
+    """
+    if not inner_gain < 1:
+        raise MeasurementError(
+            f"the inner loop has a gain of {inner_gain:.4g}, so it can be unstable on its own and the phase "
+            f"margin at this break is not the whole loop's")
+    return phase_margin(frequency, loop)

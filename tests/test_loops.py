@@ -6,7 +6,7 @@ from scipy.optimize import brentq
 
 from hodrel_meas import MeasurementError
 from hodrel_meas.benches import loop_gain, loops
-from hodrel_meas.loops import crossings, phase_margin
+from hodrel_meas.loops import crossings, largest_gain, phase_margin, whole_loop_margin
 from synth import CASES, loop_file, op_file, two_pole
 
 FREQUENCY = np.logspace(1, 9, 161)
@@ -77,11 +77,12 @@ def test_sweep_that_stops_before_the_crossing_fails():
 
 # loops bench
 
-def loops_folder(folder, buffer_cm=5e6, buffer_dm=20e6, fcm=(4e6, 8e6, 2e6)):
+def loops_folder(folder, buffer_cm=5e6, buffer_dm=20e6, fcm=(4e6, 8e6, 2e6), cm_parasitic=0.05):
     loop_file(folder / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_cm))
     loop_file(folder / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_dm))
     loop_file(folder / "loops_main.dat", FREQUENCY, two_pole(FREQUENCY, 1e4, 100.0, 8e6))
     loop_file(folder / "loops_cmfb.dat", FREQUENCY, two_pole(FREQUENCY, 300.0, 1e3, 1e6))
+    loop_file(folder / "loops_cmpar.dat", FREQUENCY, -two_pole(FREQUENCY, cm_parasitic, 1e3, 1e15))
     for index, pole in enumerate(fcm, start=1):
         loop_file(folder / f"loops_fcm{index}.dat", FREQUENCY, two_pole(FREQUENCY, 100.0, 1e3, pole))
     op_file(folder / "gates.dat", {"p1": 1.8, "p1b": 0.0})
@@ -95,6 +96,7 @@ def test_loops_bench_figures(tmp_path, buffer_cm, buffer_dm):
     assert figures["main_pm_deg"] == pytest.approx(exact_margin(1e4, 100.0, 8e6), abs=0.3)
     assert figures["main_dc_db"] == pytest.approx(80.0, abs=0.05)
     assert figures["cmfb_pm_deg"] == pytest.approx(exact_margin(300.0, 1e3, 1e6), abs=0.3)
+    assert figures["cmpar_gain"] == pytest.approx(0.05, rel=1e-4)
     assert figures["fcm_pm_deg"] == pytest.approx(exact_margin(100.0, 1e3, 2e6), abs=0.3)
 
 
@@ -132,3 +134,52 @@ def test_loops_bench_with_a_gate_off_the_rails_fails(tmp_path):
     op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.6})
     with pytest.raises(MeasurementError, match="not at a rail"):
         loops(tmp_path, VDD)
+
+
+# parasitic common-mode loop
+
+def test_largest_gain_of_a_one_pole_loop_of_either_sign():
+    loop = two_pole(FREQUENCY, 0.3, 1e3, 1e15)
+    assert largest_gain(FREQUENCY, loop) == pytest.approx(0.3, rel=1e-4)
+    assert largest_gain(FREQUENCY, -loop) == pytest.approx(0.3, rel=1e-4)
+
+
+@pytest.mark.parametrize("levels", [
+    [(1, -1.3), (3, -0.4), (5, -1.0), (9, -3)],
+    [(1, -1.0), (5, -1.3), (7, -0.4), (9, -3)],
+])
+def test_largest_gain_takes_the_peak_wherever_it_is(levels):
+    loop = shaped_loop(FREQUENCY, levels, [(1, 170), (9, 90)])
+    assert largest_gain(FREQUENCY, loop) == pytest.approx(10 ** -0.4, rel=1e-6)
+
+
+def test_largest_gain_of_a_broken_loop_fails():
+    loop = two_pole(FREQUENCY, 0.3, 1e3, 1e6)
+    loop[40] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        largest_gain(FREQUENCY, loop)
+    with pytest.raises(MeasurementError, match="no points"):
+        largest_gain(FREQUENCY[:0], loop[:0])
+
+
+def test_whole_loop_margin_needs_an_inner_loop_below_one():
+    loop = two_pole(FREQUENCY, 300.0, 1e3, 1e6)
+    assert whole_loop_margin(FREQUENCY, loop, 0.99) == pytest.approx(exact_margin(300.0, 1e3, 1e6), abs=0.3)
+    with pytest.raises(MeasurementError, match="not the whole loop's"):
+        whole_loop_margin(FREQUENCY, loop, 1.0)
+
+
+def test_loops_bench_with_a_strong_parasitic_loop_voids_the_cmfb_margin(tmp_path):
+    figures = loops(loops_folder(tmp_path, cm_parasitic=3.0), VDD)
+    assert figures["cmpar_gain"] == pytest.approx(3.0, rel=1e-4)
+    assert "not the whole loop's" in str(figures["cmfb_pm_deg"])
+    assert figures["main_pm_deg"] == pytest.approx(exact_margin(1e4, 100.0, 8e6), abs=0.3)
+
+
+def test_loops_bench_without_the_parasitic_loop_fails_both_common_mode_figures(tmp_path):
+    loops_folder(tmp_path)
+    (tmp_path / "loops_cmpar.dat").unlink()
+    figures = loops(tmp_path, VDD)
+    assert "file is missing" in str(figures["cmpar_gain"])
+    assert "file is missing" in str(figures["cmfb_pm_deg"])
+    assert figures["buf_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 5e6), abs=0.3)
