@@ -95,6 +95,17 @@ below unity. The fix is open: regulated cascodes for the feedback-pair tails, or
 sinks, which would lower the common-mode impedance at O1. The row stays open, and the measurement leaves the figure
 out rather than read a margin from a loop of the wrong sign at DC.
 
+Fix: every R2 end now has a local loop. A small amplifier (100 nA, 9 fF Miller capacitor) holds the end at its gate
+voltage and drives an NMOS pass device that takes the part of the tail current that R2 does not, so the transfer no
+longer depends on the followers' gm and gds. The tails are regulated cascodes, each with a one-transistor booster, and
+their common-mode conductance falls from about 6 nS to 0.04 to 0.23 nS. The loops bench now reads the parasitic path
+with the CMFB opened in ac only (cmpar_gain, row cm_parasitic, at most 0.5), and gives cmfb_pm_deg only while that
+gain stays below 1, since only then is the margin at the CMO break the whole loop's. Single-corner runs of the
+loops bench (signoff sim, 24 Dec 2026) gave cmpar_gain 0.37, 0.45 and 0.46 and cmfb_pm_deg 72.7, 78.6 and 66.9 at tt,
+ss_cold and ff_hot. ff_hot is the closest to the row. blk_fbgm gives a transfer error of -0.17, -0.08 and -0.19 %
+and the charge at each R2 end as -11, -18 and 0.1 fF, net of R2's own and of the local loop's delay (row
+fb_end_charge, 30 fF).
+
 ## Clock divider in the chain transients
 
 The first clkgen, built from the kit's flip-flops, double-toggled PH at some clock edges in the chain transients at
