@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlist schematics test chain crossings mismatch clean
+.PHONY: all netlist layout schematics test chain crossings mismatch clean
 
 all: netlist
 
@@ -14,6 +14,16 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
+
+# the drawn core, placed and wired by Magic's own device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/fe_core.gds
+
+build/layout/fe_core.gds: layout/fe_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe_core.tcl > build/layout/fe_core.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/fe_core.log; echo "no layout for fe_core"; exit 1; }
 
 # gmc and fcm are typed out by scripts, which are the sources to edit
 schematics:

@@ -183,6 +183,11 @@ def measured(compute):
         return error
 
 
+def buffer_margin(folder):
+    """Lower phase margin of the two buffer loops, opened together in common mode and differentially."""
+    return min(phase_margin(*loop_gain(folder / name)) for name in ("loops_buf_cm.dat", "loops_buf_dm.dat"))
+
+
 def filter_margin(folder):
     paths = sorted(folder.glob("loops_fcm*.dat"))
     if not paths:
@@ -195,14 +200,17 @@ def loops(folder, environ):
     check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
 
     # each loop is measured on its own, so one that cannot be read leaves the others standing
-    buffers = ("loops_buf_cm.dat", "loops_buf_dm.dat")
     return {
-        "buf_pm_deg": measured(lambda: min(phase_margin(*loop_gain(folder / name)) for name in buffers)),
+        "buf_pm_deg": measured(lambda: buffer_margin(folder)),
         "main_pm_deg": measured(lambda: phase_margin(*loop_gain(folder / "loops_main.dat"))),
         "main_dc_db": measured(lambda: dc_gain_db(loop_gain(folder / "loops_main.dat")[1])),
         "cmfb_pm_deg": measured(lambda: phase_margin(*loop_gain(folder / "loops_cmfb.dat"))),
         "fcm_pm_deg": measured(lambda: filter_margin(folder)),
     }
+
+
+def core_loops(folder, environ):
+    return {"buf_pm_deg": buffer_margin(folder)}
 
 
 def input_capacitance(path, at=FCH, max_ratio=1.3):
@@ -245,6 +253,7 @@ BENCHES = {
     "psrr": psrr,
     "noise": noise,
     "loops": loops,
+    "core_loops": core_loops,
     "boost": boost,
     "startup": startup,
 }

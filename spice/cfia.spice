@@ -6,6 +6,12 @@
 * input choppers, buffers, followers, r1 and boost capacitors
 xfe VDD VSS INP INN P1 P1B P2 P2B FBP FBN SP SN DSP DSN TP TN TC BST IB1 fe_core
 
+* estimated wire loads at fe_core's ports, until the chain simulates its extraction
+cwsp SP VSS 20f
+cwsn SN VSS 20f
+cwdp DSP VSS 50f
+cwdn DSN VSS 50f
+
 * output chopper x4 ahead of the feedback pair
 xx4 VDD VSS FBIP FBIN GP GN P1 P1B P2 P2B chop
 

@@ -257,31 +257,6 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=16 model=res_hi
 C {lab_pin.sym} 1800 -130 0 1 {name=l324 lab=ZB2}
 C {lab_pin.sym} 1800 -70 0 1 {name=l325 lab=VSS}
 C {lab_pin.sym} 1780 -100 0 0 {name=l326 lab=VSS}
-T {wire estimates} -100 840 0 0 0.3 0.3 {}
-C {capa.sym} 0 1000 0 0 {name=CWXP value=20f m=1}
-C {lab_pin.sym} 0 970 0 1 {name=l153 lab=XP}
-C {lab_pin.sym} 0 1030 0 1 {name=l154 lab=VSS}
-C {capa.sym} 200 1000 0 0 {name=CWXN value=20f m=1}
-C {lab_pin.sym} 200 970 0 1 {name=l155 lab=XN}
-C {lab_pin.sym} 200 1030 0 1 {name=l156 lab=VSS}
-C {capa.sym} 400 1000 0 0 {name=CWSP value=20f m=1}
-C {lab_pin.sym} 400 970 0 1 {name=l157 lab=SP}
-C {lab_pin.sym} 400 1030 0 1 {name=l158 lab=VSS}
-C {capa.sym} 600 1000 0 0 {name=CWSN value=20f m=1}
-C {lab_pin.sym} 600 970 0 1 {name=l159 lab=SN}
-C {lab_pin.sym} 600 1030 0 1 {name=l160 lab=VSS}
-C {capa.sym} 800 1000 0 0 {name=CWDP value=50f m=1}
-C {lab_pin.sym} 800 970 0 1 {name=l161 lab=DP}
-C {lab_pin.sym} 800 1030 0 1 {name=l162 lab=VSS}
-C {capa.sym} 1000 1000 0 0 {name=CWDN value=50f m=1}
-C {lab_pin.sym} 1000 970 0 1 {name=l163 lab=DN}
-C {lab_pin.sym} 1000 1030 0 1 {name=l164 lab=VSS}
-C {capa.sym} 1200 1000 0 0 {name=CWBP value=10f m=1}
-C {lab_pin.sym} 1200 970 0 1 {name=l165 lab=BP}
-C {lab_pin.sym} 1200 1030 0 1 {name=l166 lab=VSS}
-C {capa.sym} 1400 1000 0 0 {name=CWBN value=10f m=1}
-C {lab_pin.sym} 1400 970 0 1 {name=l167 lab=BN}
-C {lab_pin.sym} 1400 1030 0 1 {name=l168 lab=VSS}
 C {iopin.sym} -400 -1000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -960 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -920 0 0 {name=p3 lab=INP}

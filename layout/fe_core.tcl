@@ -1,0 +1,487 @@
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+addpath $out
+snap internal
+
+# wiring grid, in um
+set pitch 0.8
+set gap 0.8
+set margin 0.9
+
+# n-side nets take the right spine column, every other net the left one
+set right_nets {XN FBN CA2 CB2 T2 D2 BO2 SL2A SL2B ZB2 SN DN BN TN INN}
+
+proc um {value} { return [format %.3fum $value] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via_stack {x y from to} {
+    set levels {m1 m2c m2 m3c m3 via3 m4}
+    set size {m2c 0.26 m3c 0.28 via3 0.32}
+    set pad {m1 0.32 m2 0.37 m3 0.5 m4 0.5}
+    set i [lsearch $levels $from]
+    set j [lsearch $levels $to]
+    for {set k $i} {$k <= $j} {incr k} {
+        set layer [lindex $levels $k]
+        if {[dict exists $size $layer]} {
+            set half [expr {[dict get $size $layer] / 2.0}]
+        } else {
+            set half [expr {[dict get $pad $layer] / 2.0}]
+        }
+        paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# shapes of a generated cell, from its saved .mag
+proc shapes {cell} {
+    global out
+    load $cell
+    save $out/$cell
+    set layer ""
+    set result {}
+    set file [open $out/$cell.mag]
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> name]} {
+            set layer $name
+        } elseif {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2] && $layer ne "checkpoint"} {
+            dict lappend result $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $file
+    return $result
+}
+
+proc extent {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc outline {geometry} {
+    set all {}
+    dict for {layer rects} $geometry {
+        if {$layer ni {checkpaint properties}} { set all [concat $all $rects] }
+    }
+    return [extent $all]
+}
+
+# one generated cell per distinct size
+set made {}
+proc make {args} {
+    global made
+    if {![dict exists $made $args]} {
+        set device [lindex $args 0]
+        set cell [magic::gencell_makecell sky130::$device {*}[lrange $args 1 end]]
+        dict set made $args [list $cell [shapes $cell]]
+    }
+    return [dict get $made $args]
+}
+
+proc place {name cell geometry x y} {
+    global top
+    load $top
+    lassign [outline $geometry] x1 y1 x2 y2
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $name
+    select cell $name
+    lassign [box values] ix iy
+    select clear
+    return [list [expr {[magic::i2u $ix] - $x1}] [expr {[magic::i2u $iy] - $y1}]]
+}
+
+# pins: net x y top-layer, collected per row and dropped to the channel below
+set pins {}
+proc pin {net x y layer} {
+    global pins
+    lappend pins [list $net $x $y $layer]
+}
+
+# mos unit: gates strapped on metal1 above, drains and sources on metal2 bars below
+proc mos_width {model w l nf} {
+    global pitch
+    lassign [make $model w $w l $l nf $nf guard 0 botc 0] cell geometry
+    lassign [outline $geometry] x1 y1 x2 y2
+    return [expr {max($x2 - $x1, 3 * $pitch + 0.4)}]
+}
+
+proc mos {name model w l nf drain gate source x y} {
+    global pitch
+    lassign [make $model w $w l $l nf $nf guard 0 botc 0] cell geometry
+    lassign [outline $geometry] x1 y1 x2 y2
+    set slot [mos_width $model $w $l $nf]
+    set diffc [expr {[dict exists $geometry pdiffc] ? [dict get $geometry pdiffc] : [dict get $geometry ndiffc]}]
+    lassign [extent $diffc] - dy1 - dy2
+    set base [expr {$y + 1.5 - $dy1}]
+    lassign [place $name $cell $geometry [expr {$x + ($slot - ($x2 - $x1)) / 2.0}] [expr {$base + $y1}]] dx dy
+
+    set ydrain [expr {$dy + $dy1 - 0.65}]
+    set ysource [expr {$dy + $dy1 - 1.3}]
+    set stripes [lsort -real [lmap rect $diffc {expr {($dx + ([lindex $rect 0] + [lindex $rect 2]) / 2.0)}}]]
+    set i 0
+    foreach xs $stripes {
+        set yend [expr {$i % 2 ? $ysource : $ydrain}]
+        paint_box m1 [expr {$xs - 0.115}] [expr {$yend - 0.2}] [expr {$xs + 0.115}] [expr {$dy + $dy1 + 0.1}]
+        via_stack $xs $yend m1 m2
+        incr i
+    }
+    foreach ybar [list $ydrain $ysource] {
+        paint_box m2 [expr {$x + 0.1}] [expr {$ybar - 0.2}] [expr {$x + $slot - 0.1}] [expr {$ybar + 0.2}]
+    }
+
+    lassign [extent [dict get $geometry polycont]] - py1
+    set ygate [expr {$dy + $py1 - 0.03}]
+    paint_box m1 [expr {$x + 0.1}] $ygate [expr {$x + $slot - 0.1}] [expr {$ygate + 0.32}]
+    set ygate [expr {$ygate + 0.16}]
+    via_stack [expr {$x + 0.5}] $ygate m1 m2
+
+    pin $gate [expr {$x + 0.5}] $ygate m2
+    pin $drain [expr {$x + 0.5 + $pitch}] $ydrain m2
+    pin $source [expr {$x + 0.5 + 2 * $pitch}] $ysource m2
+    return $slot
+}
+
+# poly resistor unit, its ends on metal1 pads
+proc res_width {l} { return 2.0 }
+
+proc res {name l top bottom x y} {
+    lassign [make sky130_fd_pr__res_high_po_0p35 w 0.5 l $l wmax 0.5 guard 0] cell geometry
+    lassign [outline $geometry] x1 y1 x2 y2
+    lassign [place $name $cell $geometry [expr {$x + 0.75}] [expr {$y + 1.5}]] dx dy
+    set ends [lsort -real -index 1 [dict get $geometry xpolycontact]]
+    lassign [lindex $ends 0] - b1 - b2
+    lassign [lindex $ends 1] - t1 - t2
+    set xc [expr {$dx + ($x1 + $x2) / 2.0}]
+    set result [list $xc [expr {$dy + ($b1 + $b2) / 2.0}] [expr {$dy + ($t1 + $t2) / 2.0}]]
+    lassign $result - ybottom ytop
+    if {$bottom ne ""} {
+        via_stack $xc $ybottom m1 m2
+        pin $bottom $xc $ybottom m2
+    }
+    if {$top ne ""} {
+        via_stack $xc $ytop m1 m2
+        paint_box m2 [expr {$xc - 0.185}] [expr {$ytop - 0.185}] [expr {$xc + 0.9}] [expr {$ytop + 0.185}]
+        pin $top [expr {$xc + 0.8}] $ytop m2
+    }
+    return $result
+}
+
+# mim capacitor: bottom plate dropped on metal3, top plate on metal4
+proc cap_width {w} { return [expr {$w + 3.0}] }
+
+proc cap {name w top bottom x y} {
+    lassign [make sky130_fd_pr__cap_mim_m3_1 w $w l $w] cell geometry
+    lassign [outline $geometry] x1 y1 x2 y2
+    lassign [place $name $cell $geometry [expr {$x + 0.5}] [expr {$y + 1.5}]] dx dy
+    lassign [extent [dict get $geometry mimcapcontact]] c1 c2 c3 c4
+    lassign [extent [dict get $geometry via3]] v1 - v3
+    set xtop [expr {$dx + $c1 + 0.3}]
+    set xbottom [expr {$dx + ($v1 + $v3) / 2.0}]
+    set ytop [expr {$dy + $c2 + 0.3}]
+    set ybottom [expr {$dy + $y1 + 0.2}]
+    paint_box m4 [expr {$xtop - 0.2}] [expr {$ytop - 0.2}] [expr {$xtop + 0.2}] [expr {$ytop + 0.2}]
+    pin $top $xtop $ytop m4
+    pin $bottom $xbottom $ybottom m3
+    return [expr {$w + 3.0}]
+}
+
+# tap ring with its own tie; n rings sit in their own n-well
+proc ring {kind net x1 y1 x2 y2} {
+    set tap [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    foreach {layer inset} [list $tap 0 $contact 0.15 li 0.1 mcon 0.17 m1 0.1] {
+        set a [expr {$x1 + $inset}]; set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]; set d [expr {$y2 - $inset}]
+        set e [expr {0.6 - 2 * $inset}]
+        paint_box $layer $a $b $c [expr {$b + $e}]
+        paint_box $layer $a [expr {$d - $e}] $c $d
+        paint_box $layer $a $b [expr {$a + $e}] $d
+        paint_box $layer [expr {$c - $e}] $b $c $d
+    }
+    if {$kind eq "n"} { paint_box nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}] }
+    via_stack [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] m1 m2
+    pin $net [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] m2
+}
+
+# row items: {mos NAME MODEL W L NF D G S}, {res NAME L TOP BOTTOM}, {pair NAME L NET NET},
+# {dummy NAME L}, {cap NAME W TOP BOTTOM}, {ring n|p NET} ... {end}, {space W}, {mid}
+proc item_width {item} {
+    switch [lindex $item 0] {
+        mos { return [mos_width {*}[lrange $item 2 5]] }
+        res - dummy { return 2.0 }
+        pair { return 4.0 }
+        cap { return [cap_width [lindex $item 2]] }
+        ring { return 1.4 }
+        end { return 1.4 }
+        space { return [lindex $item 1] }
+        mid { return 0 }
+    }
+}
+
+# rows with a {mid} item are mirrored about x = 0, the others are centred on it
+proc row_start {items} {
+    global gap
+    set before 0
+    foreach item $items {
+        if {[lindex $item 0] eq "mid"} { return [expr {-$before}] }
+        set before [expr {$before + [item_width $item] + $gap}]
+    }
+    return [expr {-[row_width $items] / 2.0}]
+}
+
+proc row_width {items} {
+    global gap
+    set width 0
+    foreach item $items { set width [expr {$width + [item_width $item] + $gap}] }
+    return $width
+}
+
+proc row_nets {items} {
+    set nets {}
+    foreach item $items {
+        switch [lindex $item 0] {
+            mos { lappend nets {*}[lrange $item 6 8] }
+            res - cap { lappend nets {*}[lrange $item 3 4] }
+            pair { lappend nets {*}[lrange $item 3 4] RC }
+            ring { lappend nets [lindex $item 2] }
+            dummy { lappend nets VSS }
+        }
+    }
+    return [lsort -unique [lsearch -all -inline -not $nets ""]]
+}
+
+proc draw_row {items x y} {
+    global gap
+    set open {}
+    set closed {}
+    foreach item $items {
+        set width [item_width $item]
+        switch [lindex $item 0] {
+            mos { mos {*}[lrange $item 1 end] $x $y }
+            res { res {*}[lrange $item 1 end] $x $y }
+            cap { cap {*}[lrange $item 1 end] $x $y }
+            pair {
+                lassign $item - name l left right
+                lassign [res ${name}A $l "" $left $x $y] xa - ya
+                lassign [res ${name}B $l "" $right [expr {$x + 2.0}] $y] xb - yb
+                paint_box m1 [expr {$xa - 0.2}] [expr {$ya - 0.3}] [expr {$xb + 0.2}] [expr {$ya + 0.3}]
+            }
+            dummy {
+                lassign [res [lindex $item 1] [lindex $item 2] "" VSS $x $y] xd yb yt
+                paint_box m1 [expr {$xd - 0.2}] $yb [expr {$xd + 0.2}] $yt
+            }
+            ring { lappend open [list [lindex $item 1] [lindex $item 2] $x] }
+            end {
+                lappend closed [concat [lindex $open end] [expr {$x + 1.4}]]
+                set open [lrange $open 0 end-1]
+            }
+        }
+        set x [expr {$x + $width + $gap}]
+    }
+    return $closed
+}
+
+set top fe_core
+load $top
+
+# rows from the bottom up: caps, resistors, followers, n devices, buffers, p devices
+set rows {
+  {
+    {cap XCO1 22 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid} {space 3} {cap XCB2 2 XN BN} {cap XCO2 22 BO2 ZB2}
+  }
+  {
+    {ring p VSS} {res XRZ1 16 VSS ZB1} {res XRL1A 5 VSS SL1A} {res XRL1B 5 VSS SL1B}
+    {dummy XRD0 5} {dummy XRD1 5}
+    {pair XR1P0 5 SP RC} {pair XR1N0 5 RC SN} {pair XR1N1 5 RC SN} {pair XR1P1 5 SP RC}
+    {pair XR1P2 5 SP RC} {pair XR1N2 5 RC SN} {pair XR1N3 5 RC SN} {pair XR1P3 5 SP RC} {mid}
+    {pair XR1P4 5 SP RC} {pair XR1N4 5 RC SN} {pair XR1N5 5 RC SN} {pair XR1P5 5 SP RC}
+    {pair XR1P6 5 SP RC} {pair XR1N6 5 RC SN} {pair XR1N7 5 RC SN} {pair XR1P7 5 SP RC}
+    {dummy XRD2 5} {dummy XRD3 5}
+    {res XRL2B 5 VSS SL2B} {res XRL2A 5 VSS SL2A} {res XRZ2 16 VSS ZB2} {end}
+  }
+  {
+    {ring n SP} {mos XMF1_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DP BO1 SP} {end} {space 1.5}
+    {ring n SN} {mos XMF2_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DN BO2 SN} {mid}
+    {mos XMF2_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DN BO2 SN} {end} {space 1.5}
+    {ring n SP} {mos XMF1_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DP BO1 SP} {end}
+  }
+  {
+    {ring p VSS}
+    {mos XMNB sky130_fd_pr__nfet_01v8 4 4 1 IB IB VSS}
+    {mos XMNM sky130_fd_pr__nfet_01v8 20 4 1 PB IB VSS}
+    {mos XMS2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 TP BST BP}
+    {mos XMS4 sky130_fd_pr__nfet_01v8 0.42 0.15 1 TC BSTB BP}
+    {mos XMX1A sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 INP P1 XP}
+    {mos XMX1E sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 INP P2 XN}
+    {mos XML1A_0 sky130_fd_pr__nfet_01v8 7 7 2 D1 D1 SL1A}
+    {mos XML1B_0 sky130_fd_pr__nfet_01v8 7 7 2 BO1 D1 SL1B}
+    {mos XML1B_1 sky130_fd_pr__nfet_01v8 7 7 2 BO1 D1 SL1B}
+    {mos XML1A_1 sky130_fd_pr__nfet_01v8 7 7 2 D1 D1 SL1A}
+    {mid}
+    {mos XML2A_1 sky130_fd_pr__nfet_01v8 7 7 2 D2 D2 SL2A}
+    {mos XML2B_1 sky130_fd_pr__nfet_01v8 7 7 2 BO2 D2 SL2B}
+    {mos XML2B_0 sky130_fd_pr__nfet_01v8 7 7 2 BO2 D2 SL2B}
+    {mos XML2A_0 sky130_fd_pr__nfet_01v8 7 7 2 D2 D2 SL2A}
+    {mos XMX1G sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 INN P2 XP}
+    {mos XMX1C sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 INN P1 XN}
+    {mos XMS8 sky130_fd_pr__nfet_01v8 0.42 0.15 1 TC BSTB BN}
+    {mos XMS6 sky130_fd_pr__nfet_01v8 0.42 0.15 1 TN BST BN}
+    {mos XMI2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 BSTB BST VSS}
+    {end}
+  }
+  {
+    {ring n T1}
+    {mos XMA1_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA1 XP T1}
+    {mos XMB1_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB1 FBP T1}
+    {mos XMB1_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB1 FBP T1}
+    {mos XMA1_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA1 XP T1}
+    {mos XMC1A_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 D1 IB CA1}
+    {mos XMC1B_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 BO1 IB CB1}
+    {mos XMC1B_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 BO1 IB CB1}
+    {mos XMC1A_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 D1 IB CA1}
+    {end} {space 1} {mid} {space 1}
+    {ring n T2}
+    {mos XMC2A_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 D2 IB CA2}
+    {mos XMC2B_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 BO2 IB CB2}
+    {mos XMC2B_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 BO2 IB CB2}
+    {mos XMC2A_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 D2 IB CA2}
+    {mos XMA2_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA2 XN T2}
+    {mos XMB2_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB2 FBN T2}
+    {mos XMB2_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB2 FBN T2}
+    {mos XMA2_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA2 XN T2}
+    {end}
+  }
+  {
+    {ring n VDD}
+    {mos XMPD sky130_fd_pr__pfet_01v8 10 2 4 PB PB VDD}
+    {mos XMFT sky130_fd_pr__pfet_01v8 10 2 16 RC PB VDD}
+    {mos XMS1 sky130_fd_pr__pfet_01v8 1 0.15 1 BP BSTB TP}
+    {mos XMS3 sky130_fd_pr__pfet_01v8 1 0.15 1 BP BST TC}
+    {mos XMX1B sky130_fd_pr__pfet_01v8_lvt 2 0.35 1 XP P1B INP}
+    {mos XMX1F sky130_fd_pr__pfet_01v8_lvt 2 0.35 1 XN P2B INP}
+    {mos XMT1 sky130_fd_pr__pfet_01v8 10 2 8 T1 PB VDD}
+    {mid}
+    {mos XMT2 sky130_fd_pr__pfet_01v8 10 2 8 T2 PB VDD}
+    {mos XMX1H sky130_fd_pr__pfet_01v8_lvt 2 0.35 1 XP P2B INN}
+    {mos XMX1D sky130_fd_pr__pfet_01v8_lvt 2 0.35 1 XN P1B INN}
+    {mos XMS7 sky130_fd_pr__pfet_01v8 1 0.15 1 BN BST TC}
+    {mos XMS5 sky130_fd_pr__pfet_01v8 1 0.15 1 BN BSTB TN}
+    {mos XMI1 sky130_fd_pr__pfet_01v8 1 0.15 1 BSTB BST VDD}
+    {end}
+  }
+}
+
+# place every row above its own channel, one channel track per net
+set y 0
+set channels {}
+foreach items $rows {
+    set nets [row_nets $items]
+    set tracks {}
+    set track_y [expr {$y + 0.8}]
+    foreach net $nets {
+        dict set tracks $net $track_y
+        set track_y [expr {$track_y + $pitch}]
+    }
+    set base [expr {$track_y + 0.4}]
+
+    set pins {}
+    load $top
+    set rings [draw_row $items [row_start $items] [expr {$base + 1.2}]]
+    load $top
+    select top cell
+    set row_top [magic::i2u [lindex [box values] 3]]
+    select clear
+    foreach spec $rings {
+        lassign $spec kind net x1 x2
+        ring $kind $net $x1 $base $x2 [expr {$row_top + 1.4}]
+    }
+
+    set spans {}
+    foreach item $pins {
+        lassign $item net x py layer
+        set ty [dict get $tracks $net]
+        if {$layer eq "m4"} {
+            paint_box m4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] $py
+            via_stack $x $ty m2 m4
+        } else {
+            paint_box m3 [expr {$x - 0.17}] [expr {$ty - 0.17}] [expr {$x + 0.17}] [expr {$py + 0.17}]
+            if {$layer eq "m2"} { via_stack $x $py m2 m3 }
+            via_stack $x $ty m2 m3
+        }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] a b
+            dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    dict for {net span} $spans {
+        lappend channels [list $net [dict get $tracks $net] {*}$span]
+    }
+    set y [expr {$row_top + 3.0}]
+}
+
+# spines join the tracks of one net across channels, at the left or right edge
+load $top
+select top cell
+lassign [box values] left - right
+select clear
+set left [expr {[magic::i2u $left] - 1.0}]
+set right [expr {[magic::i2u $right] + 1.0}]
+set count {}
+foreach track $channels { dict incr count [lindex $track 0] }
+set spine {}
+set next_left $left
+set next_right $right
+dict for {net n} $count {
+    if {$n < 2} continue
+    if {$net in $right_nets} {
+        set next_right [expr {$next_right + $pitch}]
+        dict set spine $net $next_right
+    } else {
+        set next_left [expr {$next_left - $pitch}]
+        dict set spine $net $next_left
+    }
+}
+set low {}
+set high {}
+foreach track $channels {
+    lassign $track net ty x1 x2
+    if {[dict exists $spine $net]} {
+        set xs [dict get $spine $net]
+        set x1 [expr {min($x1, $xs)}]
+        set x2 [expr {max($x2, $xs)}]
+        via_stack $xs $ty m2 m3
+        if {![dict exists $low $net] || $ty < [dict get $low $net]} { dict set low $net $ty }
+        if {![dict exists $high $net] || $ty > [dict get $high $net]} { dict set high $net $ty }
+    }
+    paint_box m2 [expr {$x1 - 0.185}] [expr {$ty - 0.2}] [expr {$x2 + 0.185}] [expr {$ty + 0.2}]
+}
+dict for {net xs} $spine {
+    paint_box m3 [expr {$xs - 0.17}] [expr {[dict get $low $net] - 0.17}] [expr {$xs + 0.17}] [expr {[dict get $high $net] + 0.17}]
+}
+
+# port labels on the first track of each port net
+set ports {VDD VSS INP INN P1 P1B P2 P2B FBP FBN SP SN DP DN TP TN TC BST IB}
+foreach net $ports {
+    foreach track $channels {
+        lassign $track name ty x1
+        if {$name eq $net} {
+            paint_box m2 [expr {$x1 - 1.6}] [expr {$ty - 0.2}] $x1 [expr {$ty + 0.2}]
+            box [um [expr {$x1 - 1.2}]] [um $ty] [um [expr {$x1 - 1.2}]] [um $ty]
+            label $net c metal2
+            break
+        }
+    }
+}
+select top cell
+gds write $out/$top.gds
+quit -noprompt
