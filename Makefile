@@ -25,10 +25,12 @@ build/layout/fe_core.gds: layout/fe_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe_core.tcl > build/layout/fe_core.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/fe_core.log; echo "no layout for fe_core"; exit 1; }
 
-# gmc and fcm are typed out by scripts, which are the sources to edit
+# gmc, gmc4, fcm and fc_out are typed out by scripts, which are the sources to edit
 schematics:
 	python3 xschem/gen/gen_gmc.py xschem/gmc.sch
+	python3 xschem/gen/gen_gmc.py xschem/gmc4.sch '{"M": 4}'
 	python3 xschem/gen/gen_fcm.py xschem/fcm.sch
+	python3 xschem/gen/gen_fc_out.py xschem/fc_out.sch
 
 test:
 	python3 -m pytest -q tests

@@ -4,10 +4,9 @@ import os
 import numpy as np
 
 from .errors import MeasurementError
-from .loops import dc_gain_db, phase_margin
+from .loops import dc_gain_db, largest_gain, phase_margin, whole_loop_margin
 from .noise import device_contributions, folding_factor, loglog_interp
-from .plateaus import Plateau, fit_line, measuring_window, plateau_means
-from .settling import settled_level
+from .plateaus import fit_line, measuring_window, plateau_means
 from .waveform import FCH, chopped_mean, clock_errors, peak_to_peak, tail_mean, tone
 from .wrdata import read_table, read_values
 
@@ -16,7 +15,7 @@ PERIODS = 8
 
 # left out of a plateau before its settling is fitted: the start-up on the first, and on every later one
 # the filter's own step response, which is down to 0.01 % of the step after about 0.15 ms
-SKIPS = (0.25e-3, 0.2e-3)
+SKIPS = (0.3e-3, 0.2e-3)
 PSRR_TONE = 2e3
 LINEARITY_LEVELS = 5
 RAIL_SHARE = 0.05
@@ -69,40 +68,27 @@ def step(folder, environ):
             "stage1_gain": stage1, "filter_gain": gain / stage1, "clock_errors": chain_clock(folder, environ)}
 
 
-# the offset plateau is judged against the output of this input step
-IDLE_STEP = 100e-6
-
-
-def dc_gain(path, column_real, column_imag, minimum=10.0):
-    table = read_table(path, "frequency", ["gr", "gi", "g1r", "g1i"], min_rows=1)
-    gain = float(np.hypot(table[column_real][0], table[column_imag][0]))
-    if gain < minimum:
-        raise MeasurementError(f"{path}: the gain is {gain:.4g}, so the input did not reach the output")
-    # the chain does not invert, so a negative real part means a swapped connection
-    if table[column_real][0] < 0:
-        raise MeasurementError(f"{path}: the gain {table[column_real][0]:.4g} is inverted")
-    return gain
-
-
-def idle(folder, environ, periods=PERIODS, skip=SKIPS[0]):
-    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
-    gain = dc_gain(folder / "idle_gain.dat", "gr", "gi")
-    gain1 = dc_gain(folder / "idle_gain.dat", "g1r", "g1i")
-
-    table = read_table(folder / "idle.dat", "time", ["vout", "vo1", "idd"])
+def idle(folder, environ, periods=PERIODS, skips=SKIPS):
+    table = read_table(folder / "idle.dat", "time", ["vin", "vout", "vo1", "idd"])
     time = table.scale
-    start, stop = measuring_window(Plateau(time[0], time[-1], 0.0), periods, skip)
-    output = settled_level(time, table["vout"], time[0] + skip, stop, gain * IDLE_STEP, periods)
-    stage1 = settled_level(time, table["vo1"], time[0] + skip, stop, gain1 * IDLE_STEP, periods)
+    plateaus, levels, (outputs, stage1) = plateau_means(time, table["vin"], [table["vout"], table["vo1"]],
+                                                        periods, skips)
+
+    # the first plateau must be the zero input, the second gives the chopped gain that refers the offset
+    if abs(levels[0]) > 0.01 * abs(levels[1] - levels[0]):
+        raise MeasurementError(f"the first plateau is at {levels[0]:.4g} V, not at zero input")
+    gain = (outputs[1] - outputs[0]) / (levels[1] - levels[0])
+    gain1 = (stage1[1] - stage1[0]) / (levels[1] - levels[0])
+
+    start, stop = measuring_window(plateaus[0], periods, skips[0])
     idd = chopped_mean(time, table["idd"], stop, periods)
     if idd <= 0:
         raise MeasurementError(f"mean supply current is {idd:.4g} A, not positive")
     return {
-        "offset_uv": output / gain * 1e6,
-        "stage1_offset_uv": stage1 / gain1 * 1e6,
+        "offset_uv": outputs[0] / gain * 1e6,
+        "stage1_offset_uv": stage1[0] / gain1 * 1e6,
         "idd_ua": idd * 1e6,
         "ripple_mv": peak_to_peak(time, table["vo1"], start, stop) * 1e3,
-        "gain_dc": gain,
         "clock_errors": chain_clock(folder, environ),
     }
 
@@ -195,6 +181,12 @@ def filter_margin(folder):
     return min(phase_margin(*loop_gain(path)) for path in paths)
 
 
+def common_mode_margin(folder):
+    # the feedback-pair path sits inside the loop broken at CMO, so its own gain decides whether that margin counts
+    inner = largest_gain(*loop_gain(folder / "loops_cmpar.dat"))
+    return whole_loop_margin(*loop_gain(folder / "loops_cmfb.dat"), inner)
+
+
 def loops(folder, environ):
     # a static chopper off its rail voids every loop, so that check stops the bench
     check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
@@ -204,7 +196,8 @@ def loops(folder, environ):
         "buf_pm_deg": measured(lambda: buffer_margin(folder)),
         "main_pm_deg": measured(lambda: phase_margin(*loop_gain(folder / "loops_main.dat"))),
         "main_dc_db": measured(lambda: dc_gain_db(loop_gain(folder / "loops_main.dat")[1])),
-        "cmfb_pm_deg": measured(lambda: phase_margin(*loop_gain(folder / "loops_cmfb.dat"))),
+        "cmfb_pm_deg": measured(lambda: common_mode_margin(folder)),
+        "cmpar_gain": measured(lambda: largest_gain(*loop_gain(folder / "loops_cmpar.dat"))),
         "fcm_pm_deg": measured(lambda: filter_margin(folder)),
     }
 
@@ -246,6 +239,20 @@ def startup(folder, environ):
     return {"iref_ua": min(currents) * 1e6}
 
 
+def stage1_static(folder, environ):
+    """First-stage offset with every chopper held in phase A, referred through the static gain."""
+    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
+    values = dict(read_values(folder / "static_op.dat"))
+    if "vo1" not in values:
+        raise MeasurementError(f"{folder / 'static_op.dat'} holds no vo1")
+    output = values["vo1"]
+    response = read_table(folder / "static_gain.dat", "frequency", ["g1r", "g1i"], min_rows=1)
+    gain = float(np.hypot(response["g1r"][0], response["g1i"][0]))
+    if gain < 10 or response["g1r"][0] < 0:
+        raise MeasurementError(f"the static first-stage gain is {response['g1r'][0]:.4g}, not a positive gain")
+    return {"core_offset_mv": output / gain * 1e3, "static_gain": gain}
+
+
 BENCHES = {
     "step": step,
     "idle": idle,
@@ -256,4 +263,5 @@ BENCHES = {
     "core_loops": core_loops,
     "boost": boost,
     "startup": startup,
+    "stage1_static": stage1_static,
 }

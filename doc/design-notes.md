@@ -24,6 +24,13 @@ error as track_085_pct).
 A capacitor at the centre of R1 was tried first, since it loads only the common mode. It made the common-mode margin
 worse, because it adds a lag between 3 and 10 MHz right where the loop crosses.
 
+The degenerated loads of the noise fix raise the differential loop gain at DC to 38.7, 35.2 and 36.7 dB at tt,
+ss_cold and ff_hot (loops), and the compensation became 1 pF with 13 kOhm, which gives a differential unity-gain
+frequency of 4.4, 3.5 and 5.2 MHz and common-mode margins of 82, 76 and 83 degrees. The plan's 52 dB is not reached.
+At ss_cold the load output resistance is limited by its small Vds, and at ff_hot the pair cascodes keep only about
+90 mV. Longer cascodes (W200 L1) or larger loads cut the common-mode margin to 44 to 54 degrees. blk_fe prints the
+differential loop gain as buf_dc_db, buf_fch_db and buf_ugf_mhz.
+
 ## Feedback pair tails shunted R2
 
 The first-stage gain was 446 at tt and 286 at ss_cold in a static .op of cfia, against 500.
@@ -44,10 +51,17 @@ Larger capacitors are therefore drawn as W = L = 30 um units, repeated or given 
 
 ## fc_out latch
 
-With narrower X3 loads (W4) at ss_cold, the first stage settled with O1 near 1.68 V: the loads could not supply the split
-current, HP collapsed and the output PMOS turned fully on. This second state is reached from a plain .op. The loads are
-W8 L2, and every chain bench starts from a supply ramp. At ss_cold the W8 loads still sit in triode (Vds 0.153 V against
-Vdsat 0.176 V), which puts the output common mode 31 mV high (blk_fcout o1cm_v = 0.831 V).
+With narrower X3 loads (W4 L2) at ss_cold, the first stage settled with O1 near 1.68 V: the loads could not supply the
+split current, HP collapsed and the output PMOS turned fully on. With O1 at VDD the feedback followers of fb_gm are
+off, so the split carries their current as well and the loads have to supply a fifth of it. This second state is
+reached from a plain .op. The W8 L2 loads that followed sat in triode at ss_cold (Vds 0.153 V against Vdsat 0.176 V).
+
+The restart bench (blk_fcrestart, row fcout_restart) starts cfia with static choppers, every loop closed and ideal
+2 uA bias from O1P = O1N = VDD at ss_cold and reads the output common mode 190 to 200 us later: 1.680 V with the W4 L2
+loads, 0.807 V with the W32 L8 loads of the circuit before the change below (which therefore did not latch there), and
+0.796 V now, back within 50 mV after 2.4 us. The CMFB pairs now have their sense device half as wide as the VCM device,
+so at balance the diode takes a third of the tail current and the loads can take three times their working current
+when O1 is high. The restart still recovers with the tails at half their current and latches with them at 40 %.
 
 ## Filter cells
 
@@ -108,10 +122,21 @@ gives (500/k) Cb of about 0.7 Cp.
 
 ## Noise
 
-The noise bench gave 44.4 nV/rtHz at tt against 40. A .noise run over 78 to 82 kHz attributes about 17 nV/rtHz to each
-of the four NMOS loads of the buffers (13 thermal, 12 flicker) and 11 nV/rtHz to each split signal device of fc_out,
-against 8 nV/rtHz for each pair device. The loads run at 10 uA with W/L = 4, so their gm is 0.76 of the pair's; their
-length cannot grow much because the buffer output sits only 0.25 V above VSS at ss_cold.
+The noise bench gave 44.4, 46.9 and 43.7 nV/rtHz at tt, ss_cold and ff_hot against 40. Each of the four NMOS loads of
+the buffers gave about 17 nV/rtHz at fch (13 thermal, 12 flicker), and at ss_cold the input switches gave 14.3 (PMOS)
+and 8.4 (NMOS) each, because at 1.71 V and -40 C the W1 switches have tens of kilohms of on-resistance in series with
+the pair gates.
+
+Fix: each load has a 4 kOhm source resistor (one res_high_po unit), which takes about 45 mV and lowers both the
+thermal and flicker current noise of the load by 1 + gm Rs. The loads grew from W20 L5 to W28 L7 at the same W/L. The
+input switches are W2, with lvt NMOS. The loads now give 8.5 to 9.3 nV/rtHz each, the resistors 4.3, the switches 5.9
+or less, and the bench gives 34.1, 32.9 and 34.6 nV/rtHz. The pair devices (7.4 to 8.7 each) and the split devices
+of fc_out are now the largest terms. The low side of the fe_core window at ss_cold fell from 120 to 70 mV (blk_fe),
+because the degeneration drop adds to the load's Vds at the buffer output.
+
+Loads of W40 L10 were quieter (32.2 to 34.0 nV/rtHz). In the loops bench they cut the common-mode margin of the
+buffer loops to 51 to 54 degrees, because their gate capacitance puts the mirror pole under the common-mode crossing.
+The stand-alone fe_core loop bench, whose summing nodes are held by sources, did not show this.
 
 ## Filter offset
 
@@ -161,12 +186,73 @@ most 15 uV at ff_hot and 0.8 uV at tt (chopper-period means, outputs of about 17
 45 CPU-seconds at ff_hot, and the clock start at tt no longer fails. The thermopile common mode now ramps with the
 supply too, so the inputs no longer forward-bias the input switches' junctions while VDD is low.
 
+## Cost of a chain transient
+
+With the supply ramp fixed, a 1.2 ms chain transient still took about 6 CPU-minutes under a full machine, and the
+filter held 365 of the chain's 660 transistors. The four unit cells of gm1 became one cell, gmc4, typed out by the
+same script with the kit's multiplier on every device, and the parallel unit stacks of fcm became single stacks with
+the multiplier. The model bin of every device stays that of the unit cell, and the kit scales each device's
+mismatch by 1/sqrt(mult), as it would for parallel copies. blk_filt gives the same figures to the last digit at all
+three corners, and on ten mismatch samples at tt its input-referred offset has a sigma of 1.90 mV against 1.84 mV
+before. The filter drops from 365 to 188 transistors.
+
 ## Settling of the chain benches
 
-The first stage settles with a time constant of about 90 us (133 us at ss, 85 C), so a window 0.4 to 0.6 ms after
-a step read the gain 0.67 % low at tt. Every plateau is now judged by its chopper-period means: a last window of eight
-periods that differs from the one before by at most 0.05 % of the step counts as settled, and otherwise one
-exponential is fitted from 50 us after the step (0.2 ms into the start-up plateau). The fit is taken only if its rms
-residual is under 0.01 % of the step, the fitted span covers three time constants, and the correction stays under 2 %
-of the step; a plateau that passes neither test fails its measurement. The plateaus are 0.7 ms for the start-up and
-0.5 ms for every later level.
+The first stage settles with a time constant of about 96 us at tt and 117 us at ss_cold, so the window 0.4 to 0.6 ms
+after a step read the gain 0.67 % low at tt. Every plateau is now judged by its chopper-period means. A last window of
+eight periods that differs from the one before by at most 0.05 % of the step counts as settled. Otherwise one
+exponential is fitted from 0.2 ms after the step (0.3 ms into the start-up plateau), and its final value is taken
+only if its rms residual is under 0.01 % of the step, the fitted span covers three time constants, and the
+correction stays under 2 % of the step. A plateau that passes neither test fails its measurement. The 0.2 ms leave
+out the filter's own response, which still left a residual of 0.2 % of the step when the fit began 50 us after it.
+The plateaus are 0.7 ms for the start-up and 0.6 ms for every later level.
+
+With R2 of 254 units the fitted gains are 1992 at tt, 1954 at ss_cold and 2001 at ff_hot (step, 75 kOhm), where the
+windows alone read 1965, 1891 and 1978. Their midpoint, 1978, sits at the centre of the row's 1900 to 2060, so R2
+stays at 254 units.
+
+The gain at 2 kHz that refers the psrr tone comes from an .ac of the same deck with static choppers, after the
+transient. A trial that took the idle bench's gain the same way read 2045 at tt against 1992 chopped: the static gain
+leaves out the buffers' settling after each chopper edge and the chopping of R2's capacitance. That would have
+referred the offset through a gain 2.6 % too high, so idle keeps its second plateau and the chopped gain.
+
+## fc_out: noise, headroom and the split current
+
+The noise bench gave 44.4, 46.9 and 43.7 nV/rtHz at tt, ss_cold and ff_hot. Of the device contributions at fch,
+fc_out's came to 21.7, 21.0 and 21.5 nV/rtHz (root sum of squares), led by the signal devices of the split (MAP/MAN,
+11.1 nV/rtHz each at tt), the summing-node sinks (7.6), the dump devices of the split (5.6), the X3 loads (3.6) and the
+class-A sinks (3.0). A split device's noise reaches HP with (N-1)/N of its current and the signal with 1/N, so the
+split as a whole refers 4kT gamma gm (N-1) to the summing node, with gm the sum of both devices'. The X3 loads sat at
+the triode edge at ss_cold (Vds 0.153 V against Vdsat 0.176 V), and MAP/MAN had 33 mV over Vdsat at ff_hot.
+
+Cause of the headroom: the PMOS cascode gate came from a W2 L4 lvt diode and the NMOS cascode gates from a long W0.5 L8
+diode and a two-diode stack, none of them alike in threshold or current density to the devices they bias. BP - SP fell
+with the NMOS threshold while SP rose, and the load's Vds (the diode's Vsg less the cascode's) fell at ss_cold.
+
+Fix:
+- Every NMOS current source on IB is degenerated by the same drop: IB flows into a W8 L4 diode over 18 resistor units
+  (about 0.15 V), the summing-node sinks are 24 times that (48 uA, W192 L4 over 0.75 units) and the class-A sinks
+  9 times (18 uA over 2 units). The CMFB tails stay plain on a diode of their own (T1 and T2 sit about 0.3 V up).
+  A sink reference fed from a PMOS copy of IB was tried first: in the block bench's supply ramp the ideal 30 uA
+  sources drove SP far above VDD before that copy was on, and the sinks' gate leakage then held their gate low.
+- The split devices are degenerated by 12 and 3 units to the summing node, so the resistors set N = 5; the gm ratio
+  had given about 5.5, and the main loop now crosses at 1.77 kHz at tt instead of 1.64 kHz.
+- The split gate VCN1 is a W1.5 L4 diode over 44 units at 2 uA, a copy of the sink and split drops, and the NMOS
+  cascode gate VCN2 is 32 units above it, which is MAP's Vds. The PMOS cascode gate is a diode of the loads' own kind
+  (lvt, L8) at six times their current density. The loads are W64 L8 and the load cascodes W32 L2; MOP is W48, which
+  gives the NMOS stack about 60 mV more at ss_cold.
+- The split current is the sink current less the follower and feedback currents, which come from other mirrors: with
+  a 40 uA sink it was 4.1, 6.9 and 10.7 uA in the chain at ss_cold, tt and ff_hot, with 48 uA it is 9.6, 14.7 and
+  21 uA.
+
+The fc_out contributions are now 7.7, 6.9 and 8.1 nV/rtHz, led by the X3 loads (3.5 each at tt); the noise bench gives
+39.7, 42.7 and 39.0 nV/rtHz. Loads of W/L 2 lowered their share by about 13 % and took the load cascodes out of
+saturation at ff_hot. blk_fcout prints every device's Vds - Vdsat and the worst (fcout_margin_mv, row fcout_headroom, the
+X2 and X3 switches left out): 86, 68 and 72 mV at tt, ss_cold and ff_hot, 77 mV at ss, 85 C and at ff, 1.71 V,
+-40 C. In the chain the worst is 102, 85 and 64 mV (at ff_hot iref gives about 2.6 uA). fc_out draws 90 uA in its
+block bench instead of 96 uA.
+
+The CMFB loop of the chain (pm_cmfb) no longer reads at ff_hot: its return ratio starts at -180 degrees at every
+corner, since the higher impedance at HP raised the gain of the positive common-mode loop through the feedback-pair
+tails (see that entry) above unity there too. The block bench of fc_out alone gives 80 to 85 degrees.
+
