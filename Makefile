@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlist layout schematics test chain crossings mismatch clean
+.PHONY: all netlist layout layout-png schematics test chain crossings mismatch clean
 
 all: netlist
 
@@ -24,6 +24,10 @@ build/layout/fe_core.gds: layout/fe_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe_core.tcl > build/layout/fe_core.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/fe_core.log; echo "no layout for fe_core"; exit 1; }
+
+# the committed picture of the core, redrawn from the build
+layout-png: build/layout/fe_core.gds
+	$(PYTHON_EXE) layout/fe_core_png.py $< doc/fe_core-layout.png
 
 # gmc, gmc4, fcm and fc_out are typed out by scripts, which are the sources to edit
 schematics:
