@@ -15,7 +15,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "no netlist for $*"; exit 1; }
 
-# the drawn core, placed and wired by Magic's own device generators
+# the drawn core: the kit's devices from Magic's own generators, wired by the script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/fe_core.gds

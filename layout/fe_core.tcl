@@ -193,7 +193,7 @@ proc cap {name w top bottom x y} {
     return [expr {$w + 3.0}]
 }
 
-# tap ring with its own tie; n rings sit in their own n-well
+# tap ring tied to its net, an n ring in its own n-well
 proc ring {kind net x1 y1 x2 y2} {
     set tap [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
@@ -226,7 +226,7 @@ proc item_width {item} {
     }
 }
 
-# rows with a {mid} item are mirrored about x = 0, the others are centred on it
+# a row's {mid} item sits at x = 0, and a row without one is centred there
 proc row_start {items} {
     global gap
     set before 0

@@ -6,7 +6,7 @@
 * input choppers, buffers, followers, r1 and boost capacitors
 xfe VDD VSS INP INN P1 P1B P2 P2B FBP FBN SP SN DSP DSN TP TN TC BST IB1 fe_core
 
-* estimated wire loads at fe_core's ports, until the chain simulates its extraction
+* estimated loads of the wires from fe_core to the blocks around it, which are not drawn
 cwsp SP VSS 20f
 cwsn SN VSS 20f
 cwdp DSP VSS 50f

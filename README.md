@@ -55,9 +55,10 @@ margins. The final CI run (`.ci/run` of this commit) was not complete when this 
 | ref_start (uA) | 0.5 | 1.95 | 1.41 | 2.61 | met |
 | main loop DC gain (dB) | 46 | 64.2 | 62.0 | 48.9 | met |
 
-Every figure above comes from the schematic (no cell is drawn yet). The noise figure is an estimate from a .noise run
-with static choppers times the chopper folding factor, since ngspice has no periodic noise analysis. Rows that are
-not met, and parts that are not built yet, are listed in signoff/pending with their figures and reasons.
+Every figure above comes from the schematics. fe_core is drawn, but the chain still simulates its schematic. The
+noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since ngspice
+has no periodic noise analysis. Rows that are not met, and parts that are not built yet, are listed in signoff/pending
+with their figures and reasons.
 
 ## Running
 
@@ -69,6 +70,11 @@ The main job builds the netlists and runs the chain at the typical corner, print
 offset, the noise and the supply current:
 
     make chain
+
+The drawn core, written to build/layout by Magic, and its picture in doc/fe_core-layout.png:
+
+    make layout
+    make layout-png
 
 The measurement tests:
 
@@ -83,6 +89,7 @@ to doc/records.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: iref, nonov, chop, fe_core, fb_gm, fc_out, gmc, fcm (gmc, fcm and fc_out are typed out by the scripts in xschem/gen, run by `make schematics`) |
+| layout/ | the Magic script that draws fe_core from the kit's device generators, and the script of its picture |
 | spice/ | hand-written levels: clkgen, cfia, filt, hodrel |
 | benches/ | chain benches, block benches (benches/blocks) and shared bench parts |
 | hodrel_meas/ | measurements run after the chain benches |
