@@ -256,3 +256,26 @@ The CMFB loop of the chain (pm_cmfb) no longer reads at ff_hot: its return ratio
 corner, since the higher impedance at HP raised the gain of the positive common-mode loop through the feedback-pair
 tails (see that entry) above unity there too. The block bench of fc_out alone gives 80 to 85 degrees.
 
+
+## Extracted core in the chain
+
+The drawn core carries 2341 fF of wiring capacitance, several times the estimates that its schematic had carried at
+the nets below. Most of it comes from the channel tracks and the spines at the edges of the core, which run across
+every row.
+
+| Net | Estimate (fF) | Extracted, to every other net (fF) |
+|---|---|---|
+| XP, XN | 20 | 123 |
+| SP, SN | 20 | 143, 130 |
+| DP, DN | 50 | 43, 39 |
+| BP, BN | 10 | 63, 62 |
+
+On the extraction the buffer loops keep 88.0, 90.7 and 85.0 degrees at tt, ss_cold and ff_hot (core_loops), and the
+75 kOhm run of the step bench at tt gives a chain gain of 1980.3 (first stage 495.7, filter 3.995) with no clock error.
+
+The 0 Ohm run of the same bench stops at 19.2 us with "timestep too small" at the branch of the INN sense source,
+before the clock starts and with every node at rest. A cut of that run to 25 us gets past that point when the
+coupling capacitors of the extraction at INP and INN are left out, when every coupling capacitor is tied to VSS
+instead, or when each thermopile section keeps 1 Ohm instead of 1 mOhm. The same cut with the schematic core runs
+through. The full 0 Ohm
+run has not been repeated with any of these, so the fix is still open.
