@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlist layout layout-png schematics test chain crossings mismatch clean
+.PHONY: review all netlist layout extracted layout-png schematics test chain crossings mismatch clean
 
 all: netlist
 
@@ -24,6 +24,13 @@ build/layout/fe_core.gds: layout/fe_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fe_core.tcl > build/layout/fe_core.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/fe_core.log; echo "no layout for fe_core"; exit 1; }
+
+# the core's extraction with each transistor's fingers merged, which the chain benches simulate
+extracted: build/extracted/fe_core_nf.spice
+
+build/extracted/fe_core_nf.spice: build/layout/fe_core.gds layout/merge_fingers.py
+	signoff extract signoff/fe_core.toml fe_core
+	python3 layout/merge_fingers.py build/extracted/fe_core.spice $@
 
 # the committed picture of the core, redrawn from the build
 layout-png: build/layout/fe_core.gds
@@ -61,6 +68,28 @@ mismatch: netlist
 	{ echo "written by make mismatch: step on 10 mismatch seeds at tt and ss_cold"; \
 	  signoff sim records/mismatch.toml step --corner tt,ss_cold --samples 10 --out build/mismatch; \
 	} 2>&1 | tee doc/records/mismatch.txt
+
+# review runs of the design review, one log each, gathered into doc/records/review.txt (make -j4 review)
+REVIEW_RUNS := class_a step_cap boost_cap
+
+build/review/class_a.txt: netlist
+	@mkdir -p build/review
+	signoff sim records/review.toml idle_class_a --corner tt --schematic --out build/review/class_a > $@ 2>&1
+
+build/review/step_cap.txt: netlist
+	@mkdir -p build/review
+	signoff sim records/review.toml step --corner ss_cold_cap_low,ff_hot_cap_high --out build/review/step_cap > $@ 2>&1
+
+build/review/boost_cap.txt: netlist
+	@mkdir -p build/review
+	signoff sim records/review.toml boost --corner ss_cold_cap_low,ff_hot_cap_high --out build/review/boost_cap > $@ 2>&1
+
+review: $(patsubst %,build/review/%.txt,$(REVIEW_RUNS))
+	@mkdir -p doc/records
+	{ echo "written by make review: idle with 2 mV forced into the class-A stage at tt, step and boost with the"; \
+	  echo "capacitor and resistor corners against the transistor corner"; \
+	  cat $^; } > doc/records/review.txt
+	cat doc/records/review.txt
 
 clean:
 	rm -rf build

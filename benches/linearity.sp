@@ -10,8 +10,8 @@ Hodrel gain nonlinearity from five dc levels
 .include $ROOT/benches/parts/drive.spice
 
 * -200 uV through start-up, then -100, 0, +100 and +200 uV
-vinp tpp cmi pwl(0 -100u 0.7m -100u 0.7001m -50u 1.3m -50u 1.3001m 0 1.9m 0 1.9001m 50u 2.5m 50u 2.5001m 100u)
-vinn tpn cmi pwl(0 100u 0.7m 100u 0.7001m 50u 1.3m 50u 1.3001m 0 1.9m 0 1.9001m -50u 2.5m -50u 2.5001m -100u)
+vinp tpp cmi pwl(0 -100u 0.9m -100u 0.9001m -50u 1.5m -50u 1.5001m 0 2.1m 0 2.1001m 50u 2.7m 50u 2.7001m 100u)
+vinn tpn cmi pwl(0 100u 0.9m 100u 0.9001m 50u 1.5m 50u 1.5001m 0 2.1m 0 2.1001m -50u 2.7m -50u 2.7001m -100u)
 
 xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 
@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(tpp) v(tpn) v(outp) v(outn) v(xdut.xcore.ph)
 
-tran 50n 3.1m 0 100n
+tran 50n 3.3m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 wrdata linearity.dat vin vout

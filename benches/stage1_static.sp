@@ -9,9 +9,10 @@ Hodrel first-stage offset with static choppers
 .param rs=75k boost=1
 .include $ROOT/benches/parts/drive.spice
 
-* inputs at zero through 75 kohm; the ac sources give the static gain that refers the offset
-vinp tpp cmi dc 0 ac 0.5
-vinn tpn cmi dc 0 ac 0.5 180
+* a servo of gain 500 drives the inputs until the first-stage output is zero, since the static stage's gain of
+* 500 would take a millivolt of core offset to a rail
+einp tpp cmi xdut.o1n xdut.o1p 250
+einn tpn cmi xdut.o1p xdut.o1n 250
 
 xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 
@@ -23,14 +24,9 @@ set wr_vecnames
 * rst_n low holds phase a, which the measurement checks
 op
 wrdata gates.dat v(xdut.xcore.p1) v(xdut.xcore.p1b) v(xdut.xcore.p2) v(xdut.xcore.p2b) v(xdut.xcore.ph)
+let vin = v(tpp) - v(tpn)
 let vo1 = v(xdut.o1p) - v(xdut.o1n)
-wrdata static_op.dat vo1
-
-ac lin 1 10 10
-let gain1 = v(xdut.o1p) - v(xdut.o1n)
-let g1r = real(gain1)
-let g1i = imag(gain1)
-wrdata static_gain.dat g1r g1i
+wrdata static_op.dat vin vo1
 .endc
 
 .end

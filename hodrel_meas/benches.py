@@ -16,6 +16,10 @@ PERIODS = 8
 # left out of a plateau before its settling is fitted: the start-up on the first, and on every later one
 # the filter's own step response, which is down to 0.01 % of the step after about 0.15 ms
 SKIPS = (0.3e-3, 0.2e-3)
+
+# idle and linearity start from a 0.9 ms plateau, on which a mismatched core's start-up transient leaves a
+# residual that one exponential fits only from 0.4 ms on
+LONG_START_SKIPS = (0.4e-3, 0.2e-3)
 PSRR_TONE = 2e3
 LINEARITY_LEVELS = 5
 RAIL_SHARE = 0.05
@@ -68,7 +72,7 @@ def step(folder, environ):
             "stage1_gain": stage1, "filter_gain": gain / stage1, "clock_errors": chain_clock(folder, environ)}
 
 
-def idle(folder, environ, periods=PERIODS, skips=SKIPS):
+def idle(folder, environ, periods=PERIODS, skips=LONG_START_SKIPS):
     table = read_table(folder / "idle.dat", "time", ["vin", "vout", "vo1", "idd"])
     time = table.scale
     plateaus, levels, (outputs, stage1) = plateau_means(time, table["vin"], [table["vout"], table["vo1"]],
@@ -93,7 +97,7 @@ def idle(folder, environ, periods=PERIODS, skips=SKIPS):
     }
 
 
-def linearity(folder, environ, periods=PERIODS, skips=SKIPS):
+def linearity(folder, environ, periods=PERIODS, skips=LONG_START_SKIPS):
     table = read_table(folder / "linearity.dat", "time", ["vin", "vout"])
     _, levels, (outputs,) = plateau_means(table.scale, table["vin"], [table["vout"]], periods, skips,
                                           min_plateaus=LINEARITY_LEVELS)
@@ -239,18 +243,23 @@ def startup(folder, environ):
     return {"iref_ua": min(currents) * 1e6}
 
 
+# the servo must hold the static first stage this close to zero output, well inside its linear range
+SERVO_OUTPUT_V = 5e-3
+
+
 def stage1_static(folder, environ):
-    """First-stage offset with every chopper held in phase A, referred through the static gain."""
+    """First-stage core offset with every chopper held in phase A, as the input that a servo finds."""
     check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
     values = dict(read_values(folder / "static_op.dat"))
-    if "vo1" not in values:
-        raise MeasurementError(f"{folder / 'static_op.dat'} holds no vo1")
-    output = values["vo1"]
-    response = read_table(folder / "static_gain.dat", "frequency", ["g1r", "g1i"], min_rows=1)
-    gain = float(np.hypot(response["g1r"][0], response["g1i"][0]))
-    if gain < 10 or response["g1r"][0] < 0:
-        raise MeasurementError(f"the static first-stage gain is {response['g1r'][0]:.4g}, not a positive gain")
-    return {"core_offset_mv": output / gain * 1e3, "static_gain": gain}
+    missing = {"vin", "vo1"} - set(values)
+    if missing:
+        raise MeasurementError(f"{folder / 'static_op.dat'} holds no {', '.join(sorted(missing))}")
+    if abs(values["vo1"]) > SERVO_OUTPUT_V:
+        raise MeasurementError(
+            f"the servo left the first-stage output at {values['vo1'] * 1e3:.4g} mV, so the stage is not "
+            f"in its linear range")
+    # the input that nulls the output is minus the offset
+    return {"core_offset_mv": -values["vin"] * 1e3}
 
 
 BENCHES = {
