@@ -4,7 +4,8 @@ Design review
 The plan of Hodrel was reviewed before design work, by working concrete cases through it at the worst corner. Each
 row below gives a failing case that the review showed, its severity, the fix taken in the plan or the circuit, and the
 bench, make target or row that covers it. Results quoted here name the run that gave them. A second reading of the
-plan added cases 11 to 13, which were checked by simulation on the first circuit.
+plan added cases 19 to 21, which were checked by simulation on the first circuit. A review of the first circuit, which
+read its netlists and ran the step bench again, found cases 11 to 18 (second table).
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +31,9 @@ plan added cases 11 to 13, which were checked by simulation on the first circuit
        becomes 2440 to 2800.
      - high
      - Each feedback follower in its own n-well on its own source.
-     - blk_fbgm prints the transfer against 1/R2 (fb_err_pct), held to 0.5 % by the row fb_transfer. It is
-       -2.7 %, -0.7 % and -3.1 % at tt, ss_cold and ff_hot, so the row is open (design notes).
+     - blk_fbgm prints the transfer against 1/R2 (fb_err_pct), held to 0.5 % by the row fb_transfer. With a local
+       loop at each R2 end it is -0.17 %, -0.08 % and -0.19 % at tt, ss_cold and ff_hot (signoff run of
+       24 Dec 2026, design notes).
    * - 3
      - The first filter cell sat at another common mode than the others, so the filter gain fell to 1.3 to 2.3.
      - high
@@ -43,29 +45,33 @@ plan added cases 11 to 13, which were checked by simulation on the first circuit
        error, and refer the class-A offset to 8 to 16 uV at the input.
      - high
      - Cascoded loads with X3 at their low-impedance nodes.
-     - The loops bench prints main_dc_db at every corner, held to 46 dB by the row main_loop_dc. The idle run with
-       2 mV forced into the output stage is not built yet and stands in the pending list.
+     - The loops bench prints main_dc_db at every corner, held to 46 dB by the row main_loop_dc (66.9 dB at
+       ff_hot). ``make review`` runs idle at tt with 2 mV more threshold on one class-A device, which moved the
+       input-referred offset by 0.044 uV (doc/records/review.txt).
    * - 5
      - The boost was sized on half the real slope, and with Cp = 1.5 pF the MIM corner moves gain loss to +1.2 % at
        ff_hot.
      - high
      - Cp from the fe_core operating point and kept small, (500/k) Cb about 0.9 Cp at tt.
      - step and boost at every corner (boost prints cp_pf). The first circuit gave Cp = 0.059 pF at tt and
-       overcompensated (gain_loss -0.73 %), so the R2 taps moved to one unit from the centre (design notes). The run
-       with the capacitor corner against the transistor corner is not built yet and stands in the pending list.
+       overcompensated (gain_loss -0.73 %), so the R2 taps moved to one unit from the centre (design notes).
+       ``make review`` runs step and boost with the capacitor and resistor corners against the transistor corner
+       (ss, 1.71 V, -40 C with low capacitors, and ff, 1.89 V, 85 C with high ones) and records them in
+       doc/records/review.txt.
    * - 6
      - Small NMOS loads lift the buffer noise from 15 to 22 nV/rtHz through their flicker noise.
      - medium
      - Pair devices of 200 um2 or more, NMOS loads of 100 um2 or more, one follower tail at the centre of R1,
        degenerated summing-node sources.
-     - noise at every corner, with the ten largest device contributions at fch in its log. The NMOS loads of the
-       buffers still dominate (about 17 nV/rtHz each at tt), and the row noise is open.
+     - noise at every corner, with the ten largest device contributions at fch in its log (row noise, see case
+       16).
    * - 7
      - The 2.5 mV (3 sigma) core offset needs about 200 um2 per lvt pair device.
      - medium
      - Pair area stated, wells on the tails.
-     - idle prints ripple_mv. The 10-sample run of the static first stage is not built yet and stands in the
-       pending list.
+     - idle prints ripple_mv. stage1_static gives the static first stage's offset on 10 samples at tt as the input
+       that a servo needs to null its output, held to 2.5 mV (3 sigma) by the row core_offset. The schematic gave a
+       sigma of 1.38 mV (3 sigma 4.1 mV), so the row is open.
    * - 8
      - R2/R1 from units at w = 0.35 um matches to 0.85 %, three times the budget.
      - medium
@@ -83,21 +89,90 @@ plan added cases 11 to 13, which were checked by simulation on the first circuit
      - At most 30 fF per end, in the gain budget.
      - fb_gm carries the estimated well, drain and wiring capacitance at each end (75 fF after the followers grew,
        over the budget), and the step bench includes it.
-   * - 11
+   * - 19
      - The supply-tone bench ran a perfectly matched circuit, so the tone at 2 kHz was numerical noise whatever the
        real rejection.
      - high
      - psrr also runs with fixed-seed mismatch at every corner.
      - The row psrr_mismatch holds psrr.tone_uv to 20 uV on 3 seeds at every corner.
-   * - 12
+   * - 20
      - Opening one buffer loop at a time hides the poor margin of their common mode, since R1 loads the followers
        only differentially.
      - high
      - The loops bench opens both buffer loops together, in common mode and differentially, and reports the lower
        margin. The first circuit failed this (12 degrees) and was compensated again (design notes).
      - loops (buf_pm_deg), row pm_buffer.
-   * - 13
+   * - 21
      - Filter cells sharing a node had parallel common-mode loops, whose margin a one-cell bench overstates.
      - high
      - One common-mode control (fcm) for each filter node, serving every cell that drives it.
      - loops (fcm_pm_deg) opens each node's single loop, row pm_filter_cm. blk_filt prints both.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The step windows closed before the first stage settled (time constant about 90 us), so the gain read 0.67 %
+       low at tt and more at ss_cold, and R2 had been sized on that bias.
+     - high
+     - Every plateau is judged by its chopper-period means and is either settled to 0.05 % of its step or
+       extrapolated by one exponential whose residual, span and correction are checked. R2 stays at 254 units on the
+       settled gains.
+     - step, idle and linearity fail a plateau that is neither; tests/test_settling.py checks a known time constant
+       and an unsettled plateau.
+   * - 12
+     - The 0 Ohm step run at ff_hot did not finish, an idle seed stopped in the filter's common-mode control, and CI
+       took 57 minutes.
+     - high
+     - vntol = 1e-4 for every simulation (the supply ramp's sub-threshold chatter), a thermopile common mode that
+       ramps with the supply, the filter cut from 365 to 188 transistors, shorter plateaus with fitted settling, the
+       psrr gain from an .ac of the same deck.
+     - Every chain bench at every corner in CI; doc/records/ci-times.txt holds each run's time.
+   * - 13
+     - Offset with mismatch was judged at tt only, while the X3 loads sat at the triode edge at ss_cold.
+     - high
+     - Cascode biases from replica stacks, degenerated sinks and split devices in fc_out.
+     - The locked row offset_mismatch_corners (idle on 3 seeds at ss_cold and ff_hot), and the row fcout_headroom
+       (blk_fcout, every fc_out device 50 mV over Vdsat at every corner, 67.6 mV at ss_cold at worst).
+   * - 14
+     - BP - SP of the split devices fell to about 0.05 V at ff_hot against a Vdsat near 0.16 V.
+     - high
+     - The split gate and the NMOS cascode gate come from one replica stack of the sink and split drops.
+     - fcout_headroom at every corner, and ``make crossings`` at the two crossed corners.
+   * - 15
+     - A positive common-mode loop through the feedback-pair tails had a gain near 3, so pm_cmfb could not be read,
+       and with O1 at VDD the X3 loads only just met the demand of the split.
+     - high
+     - A local loop at each R2 end with regulated cascode tails, and CMFB pairs that let the loads take three times
+       their working current when O1 is high.
+     - loops prints cmfb_pm_deg for the whole common-mode loop only while the parasitic path's gain (cmpar_gain,
+       row cm_parasitic, 0.5) stays below 1; the row fcout_restart starts the first stage from O1P = O1N = VDD at
+       ss_cold and requires the output common mode back within 0.75 to 0.85 V.
+   * - 16
+     - Noise of 44.4 to 46.9 nV/rtHz: the buffer loads and the 1:4 split of fc_out.
+     - medium
+     - Larger buffer loads at the same W/L with degeneration, quieter input switches, degenerated sinks, and a split
+       set by resistors.
+     - noise at every corner with its ten largest contributions.
+   * - 17
+     - The feedback pair transferred 2.4 to 3.0 % short and the buffer loops had 31.5 to 35.7 dB, so the gain moved
+       by about 3 % over the corners and 1 % per 100 mV of thermopile common mode.
+     - medium
+     - A local loop at each R2 end, so the transfer no longer rests on the followers' gm.
+     - fb_transfer at every corner; step at every corner. blk_fe prints the buffer loop gain (buf_dc_db), which
+       still has 35 to 39 dB against the plan's 52 dB.
+   * - 18
+     - The clock divider keeps its state in dynamic latches and loses it in about 90 us at ff_hot with CLK stopped.
+     - medium
+     - Static logic from SystemVerilog through the flow, run in the chain as the same logic.
+     - Not built yet: logic_bench, logic_reset and the flow rows stand in the pending list. chain_clock counts wrong
+       half-periods in the step run.

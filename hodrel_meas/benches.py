@@ -17,7 +17,7 @@ PERIODS = 8
 # the filter's own step response, which is down to 0.01 % of the step after about 0.15 ms
 SKIPS = (0.3e-3, 0.2e-3)
 
-# idle and linearity start from a 0.9 ms plateau, on which a mismatched core's start-up transient leaves a
+# idle and linearity start from a plateau of 0.9 ms or more, on which a mismatched core's start-up transient leaves a
 # residual that one exponential fits only from 0.4 ms on
 LONG_START_SKIPS = (0.4e-3, 0.2e-3)
 PSRR_TONE = 2e3
@@ -108,6 +108,9 @@ def linearity(folder, environ, periods=PERIODS, skips=LONG_START_SKIPS):
             "clock_errors": chain_clock(folder, environ)}
 
 
+# a servo must hold the static first stage this close to zero output, well inside its linear range
+SERVO_OUTPUT_V = 5e-3
+
 # the tone window starts this long after the supply tone does
 PSRR_SETTLE = 0.45e-3
 
@@ -131,6 +134,7 @@ def ac_gain(path, at, max_ratio=1.01):
 def psrr(folder, environ):
     # the gain at 2 kHz comes from an .ac with static choppers, which a chopper off its rail voids
     check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
+    check_servo(folder / "psrr_op.dat")
     gain = ac_gain(folder / "psrr_gain.dat", PSRR_TONE)
 
     supply = read_table(folder / "psrr_tone.dat", "time", ["vout"])
@@ -243,21 +247,23 @@ def startup(folder, environ):
     return {"iref_ua": min(currents) * 1e6}
 
 
-# the servo must hold the static first stage this close to zero output, well inside its linear range
-SERVO_OUTPUT_V = 5e-3
+def check_servo(path):
+    values = dict(read_values(path))
+    if "vo1" not in values:
+        raise MeasurementError(f"{path} holds no vo1")
+    if abs(values["vo1"]) > SERVO_OUTPUT_V:
+        raise MeasurementError(
+            f"the servo left the first-stage output at {values['vo1'] * 1e3:.4g} mV, so the stage is not "
+            f"in its linear range ({path})")
+    return values
 
 
 def stage1_static(folder, environ):
     """First-stage core offset with every chopper held in phase A, as the input that a servo finds."""
     check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
-    values = dict(read_values(folder / "static_op.dat"))
-    missing = {"vin", "vo1"} - set(values)
-    if missing:
-        raise MeasurementError(f"{folder / 'static_op.dat'} holds no {', '.join(sorted(missing))}")
-    if abs(values["vo1"]) > SERVO_OUTPUT_V:
-        raise MeasurementError(
-            f"the servo left the first-stage output at {values['vo1'] * 1e3:.4g} mV, so the stage is not "
-            f"in its linear range")
+    values = check_servo(folder / "static_op.dat")
+    if "vin" not in values:
+        raise MeasurementError(f"{folder / 'static_op.dat'} holds no vin")
     # the input that nulls the output is minus the offset
     return {"core_offset_mv": -values["vin"] * 1e3}
 

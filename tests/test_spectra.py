@@ -38,7 +38,8 @@ def test_tone_with_less_than_one_period_after_settling_fails():
 GATES_AT_RAILS = {"p1": 1.8, "p1b": 0.0, "p2": 0.0, "p2b": 1.8, "ph": 0.0}
 
 
-def psrr_files(folder, output_2k, gain=1900.0, stop=1.1e-3, growth=0.0, frequency=2e3, gates=GATES_AT_RAILS):
+def psrr_files(folder, output_2k, gain=1900.0, stop=1.1e-3, growth=0.0, frequency=2e3, gates=GATES_AT_RAILS,
+               static_output=2e-6):
     time = time_grid(stop)
     amplitude = output_2k * (1 + growth * time / stop)
     supply = sine(time, 1.0, 2e3, 1.1) * amplitude + sine(time, 5e-3, 82e3) + square(time, 20e-3)
@@ -47,6 +48,7 @@ def psrr_files(folder, output_2k, gain=1900.0, stop=1.1e-3, growth=0.0, frequenc
     frequency_file(folder / "psrr_gain.dat", ["gr", "gi"], np.array([frequency]),
                    np.array([response.real]), np.array([response.imag]))
     op_file(folder / "gates.dat", gates)
+    op_file(folder / "psrr_op.dat", {"vo1": static_output}, scale=("vdd", 1.8))
 
 
 def test_psrr_refers_the_2khz_tone_to_the_input(tmp_path):
@@ -54,6 +56,20 @@ def test_psrr_refers_the_2khz_tone_to_the_input(tmp_path):
     figures = psrr(clocked(tmp_path), VDD18)
     assert figures["gain_2k"] == pytest.approx(1900.0, rel=1e-6)
     assert figures["tone_uv"] == pytest.approx(20.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("static_output", [0.4, -0.4])
+def test_psrr_fails_where_the_servo_left_the_static_stage_off_zero(tmp_path, static_output):
+    psrr_files(tmp_path, 38e-3, static_output=static_output)
+    with pytest.raises(MeasurementError, match="linear range"):
+        psrr(clocked(tmp_path), VDD18)
+
+
+def test_psrr_fails_without_the_static_operating_point(tmp_path):
+    psrr_files(tmp_path, 38e-3)
+    (tmp_path / "psrr_op.dat").unlink()
+    with pytest.raises(MeasurementError):
+        psrr(clocked(tmp_path), VDD18)
 
 
 def test_psrr_follows_the_gain(tmp_path):

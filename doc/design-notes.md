@@ -288,5 +288,31 @@ The 0 Ohm run of the same bench stops at 19.2 us with "timestep too small" at th
 before the clock starts and with every node at rest. A cut of that run to 25 us gets past that point when the
 coupling capacitors of the extraction at INP and INN are left out, when every coupling capacitor is tied to VSS
 instead, or when each thermopile section keeps 1 Ohm instead of 1 mOhm. The same cut with the schematic core runs
-through. The full 0 Ohm
-run has not been repeated with any of these, so the fix is still open.
+through. A zero-ohm source now keeps 1 Ohm per section (4 Ohm in all, whose share of the gain loss is about
+1e-6), and the whole 0 Ohm run at tt completes: gain 1980.3, gain0 1981.6, gain_loss 0.068 % (signoff sim of step,
+24 Dec 2026).
+
+Magic writes every finger as a device of its own, 278 in all against the schematic's 80, and the step bench at tt
+took 804 s on the extraction against 397 s on the schematic. A 0.25 ms cut of the chain took 55 s on the
+extraction, 55 s with every coupling capacitor tied to VSS instead, and 20 s with the fingers merged, against 19 s on
+the schematic (plain ngspice, one process at a time). The chain therefore simulates the extraction with each
+transistor's parallel fingers merged into one device of the summed width with nf fingers, and the sum of their
+junctions at each node (layout/merge_fingers.py, run by `make extracted`). Every capacitor of the extraction is kept.
+
+## First-stage core offset
+
+The static first stage has a gain of 500, so a core offset of a few millivolts takes its output to a rail, and the
+first version of the bench, which referred the output through the static .ac gain, read gains of 3 to 5 on four of
+ten samples. The bench now closes a servo of gain 500 from the first-stage output to the thermopile sources, and the
+offset is the input that nulls the output. On ten samples at tt the schematic gives core offsets from -3.24 to
++1.21 mV with a sigma of 1.38 mV (signoff sim of stage1_static, 24 Dec 2026), so 3 sigma is 4.1 mV against the
+plan's 2.5 mV. The row core_offset stays open.
+
+## Start-up of a mismatched chain
+
+With mismatch the chain starts with a transient of up to 60 mV at the output 0.3 ms after the reset, which then
+decays with the first stage's time constant of about 90 us. In a whole signoff run of 24 Dec 2026, five of the 16 mismatch
+runs of idle and the ff_hot run of linearity failed their first plateau: its last window still moved by 0.13 to
+1.5 % of the step, and one exponential fitted from 0.3 ms left a residual of 0.012 to 0.026 % of the step, where
+0.01 % is allowed. Fitted from 0.4 ms the residual fell to 0.005 to 0.011 %. The start-up plateau of idle and
+linearity is now 0.9 ms, and its fit starts at 0.4 ms.
