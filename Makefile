@@ -30,7 +30,7 @@ extracted: build/extracted/fe_core_nf.spice
 
 build/extracted/fe_core_nf.spice: build/layout/fe_core.gds layout/merge_fingers.py
 	signoff extract signoff/fe_core.toml fe_core
-	python3 layout/merge_fingers.py build/extracted/fe_core.spice $@
+	python3 layout/merge_fingers.py build/extracted/fe_core.spice $@ build/xschem/fe_core.spice
 
 # the committed picture of the core, redrawn from the build
 layout-png: build/layout/fe_core.gds

@@ -28,7 +28,7 @@ xdut vdd_ramp vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.xcore.ph) v(xdut.xcore.p1) v(xdut.xcore.p1b) v(xdut.xcore.p2) v(xdut.xcore.p2b)
+save v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.xcore.ph) v(xdut.xcore.p1) v(xdut.xcore.p1b) v(xdut.xcore.p2) v(xdut.xcore.p2b)
 
 tran 50n 1.1m 0 100n
 let vout = v(outp) - v(outn)

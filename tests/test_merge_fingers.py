@@ -45,3 +45,14 @@ def test_a_netlist_cut_short_or_without_transistors_fails(tmp_path):
     source.write_text("\n".join(netlist()) + "\n")
     assert main(["merge_fingers.py", str(source), str(tmp_path / "out.spice")]) == 1
     assert main(["merge_fingers.py", str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) != 0
+
+
+def test_a_merged_device_takes_its_schematic_name():
+    schematic = [".subckt cell A B G VDD", f"XMP1 B G A VDD {FINGER}", f"XMP2 A G VDD VDD {FINGER}",
+                 f"XMP3 A G VDD VDD {FINGER}", ".ends cell"]
+    from merge_fingers import schematic_names
+    names = schematic_names(schematic)
+    merged = merge(netlist(f"X0 a g b vdd {FINGER}", f"X1 a g b vdd {FINGER}", f"X2 A G VDD VDD {FINGER}"), names)
+    devices = sorted(line.split()[0] for line in merged if " nf=" in line)
+    # XMP2 and XMP3 share their connection, so neither name can be given
+    assert devices == ["XM1", "XMP1"]
