@@ -86,8 +86,8 @@ build/review/boost_cap.txt: netlist
 
 review: $(patsubst %,build/review/%.txt,$(REVIEW_RUNS))
 	@mkdir -p doc/records
-	{ echo "written by make review: idle with 2 mV forced into the class-A stage at tt, step and boost with the"; \
-	  echo "capacitor and resistor corners against the transistor corner"; \
+	{ echo "written by make review at commit $$(git rev-parse --short HEAD): idle with 2 mV forced into the class-A"; \
+	  echo "stage at tt, step and boost with the capacitor and resistor corners against the transistor corner"; \
 	  cat $^; } > doc/records/review.txt
 	cat doc/records/review.txt
 

@@ -311,8 +311,32 @@ plan's 2.5 mV. The row core_offset stays open.
 ## Start-up of a mismatched chain
 
 With mismatch the chain starts with a transient of up to 60 mV at the output 0.3 ms after the reset, which then
-decays with the first stage's time constant of about 90 us. In a whole signoff run of 24 Dec 2026, five of the 16 mismatch
-runs of idle and the ff_hot run of linearity failed their first plateau: its last window still moved by 0.13 to
-1.5 % of the step, and one exponential fitted from 0.3 ms left a residual of 0.012 to 0.026 % of the step, where
-0.01 % is allowed. Fitted from 0.4 ms the residual fell to 0.005 to 0.011 %. The start-up plateau of idle and
-linearity is now 0.9 ms, and its fit starts at 0.4 ms.
+decays with the first stage's time constant of about 90 us. In a whole signoff run of 24 Dec 2026 on the schematic,
+five of the 16 mismatch runs of idle and the ff_hot run of linearity failed their first plateau: its last window
+still moved by 0.13 to 1.5 % of the step, and one exponential fitted from 0.3 ms left a residual of 0.012 to 0.026 %
+of the step, where 0.01 % is allowed. Fitted from 0.4 ms the residual fell to 0.005 to 0.011 %. The start-up plateau
+of linearity is now 0.9 ms, and its fit starts at 0.4 ms.
+
+On the extracted core the next whole run left eight of ten idle samples at tt without a value. The period means carry
+a slow wobble of 20 to 40 uV at the output (10 to 20 nV at the input) whose size grows with the sample's core offset,
+and one exponential fitted to the second plateau (100 uV) left 0.011 to 0.021 % of its step. idle was then given a
+1.0 ms start-up and a 200 uV step held for 0.7 ms, so that the same wobble is a smaller share of the step and the
+plateaus end nearer their final values. In the whole run at commit 69a82c7 the runs that reached the measurement gave
+-11.5 to +6.6 uV at tt and +1.5 to +15.5 uV at ss_cold, but sample 9 at tt still moved by 0.117 % over its last
+window with a fit residual of 0.0108 %, and sample 1 at ff_hot wandered by about 0.6 mV at the output (0.3 uV at the
+input) late in its first plateau, which no exponential fits. A step held for 0.8 ms would settle sample 9, but it
+would put CI over its 30 minutes (idle is already more than half of CI's time), so those runs stay open.
+
+## Trapezoidal ringing before the clock starts
+
+On the extraction three runs stopped with "timestep too small" between 19.2 and 19.5 us, after the reset and before
+the first clock edge: idle and psrr at tt (at the branches of the input sense source and of the supply tone source)
+and idle sample 10 at tt (in the filter's common-mode control). The stop was reproduced only with signoff's own
+ngspice start-up settings. The branch current at the stop was about 0.15 nA and changed sign at every step, which is
+the ringing of the trapezoidal rule. xmu = 0.4, which blends in backward Euler, took all three past that point and
+cost about 4 % on a 0.25 ms cut of the chain. rshunt = 1e12, vntol = 1e-5 and itl4 of 40 or 100 did not help.
+With xmu = 0.4 the whole run at that commit still lost idle sample 1 at tt, at 19.9 us. The clock now starts 1 us after
+the reset instead of 5 us, which took that run and two others past the point in cuts of 50 s each.
+Gear integration, abstol = 1e-11, gmin = 1e-11 and chgtol = 1e-15 also helped, but Gear cost 37 % more, chgtol 56 %
+more, and the other two loosen tolerances on currents of the size that sets the offset. xmu = 0.4 is in [spice] for
+every simulation.
