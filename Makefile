@@ -47,7 +47,7 @@ test:
 	python3 -m pytest -q tests
 
 # main job: the chain at tt (gain, gain loss, offset, noise, supply current)
-chain: netlist
+chain: netlist extracted
 	signoff sim signoff/hodrel.toml step --corner tt
 	signoff sim signoff/hodrel.toml idle --corner tt
 	signoff sim signoff/hodrel.toml noise --corner tt

@@ -57,7 +57,7 @@ read its netlists and ran the step bench again, found cases 11 to 18 (second tab
        overcompensated (gain_loss -0.73 %), so the R2 taps moved to one unit from the centre (design notes).
        ``make review`` runs step and boost with the capacitor and resistor corners against the transistor corner
        (ss, 1.71 V, -40 C with low capacitors, and ff, 1.89 V, 85 C with high ones) and records them in
-       doc/records/review.txt.
+       doc/records/review.txt: gain_loss 0.098 % and 0.052 %, boost loop gain 0.0025 and 0.0028, Cp 0.15 pF.
    * - 6
      - Small NMOS loads lift the buffer noise from 15 to 22 nV/rtHz through their flicker noise.
      - medium
@@ -71,7 +71,8 @@ read its netlists and ran the step bench again, found cases 11 to 18 (second tab
      - Pair area stated, wells on the tails.
      - idle prints ripple_mv. stage1_static gives the static first stage's offset on 10 samples at tt as the input
        that a servo needs to null its output, held to 2.5 mV (3 sigma) by the row core_offset. The schematic gave a
-       sigma of 1.38 mV (3 sigma 4.1 mV), so the row is open.
+       sigma of 1.38 mV (signoff sim), the extraction a 3 sigma of 5.9 mV (whole signoff run at commit 69a82c7),
+       so the row is open.
    * - 8
      - R2/R1 from units at w = 0.35 um matches to 0.85 %, three times the budget.
      - medium
@@ -162,7 +163,9 @@ Review of the first circuit
      - medium
      - Larger buffer loads at the same W/L with degeneration, quieter input switches, degenerated sinks, and a split
        set by resistors.
-     - noise at every corner with its ten largest contributions.
+     - noise at every corner with its ten largest contributions: 26.6 to 28.4 nV/rtHz on the extracted core (whole
+       signoff run at commit 69a82c7), so the row noise is met with more than 15 % margin and the stretch row (25)
+       is not.
    * - 17
      - The feedback pair transferred 2.4 to 3.0 % short and the buffer loops had 31.5 to 35.7 dB, so the gain moved
        by about 3 % over the corners and 1 % per 100 mV of thermopile common mode.

@@ -82,33 +82,16 @@ def test_psrr_of_an_output_without_a_2khz_product(tmp_path):
     assert psrr(clocked(tmp_path), VDD18)["tone_uv"] < 0.02
 
 
-def test_psrr_of_a_tone_still_growing_fails(tmp_path):
-    psrr_files(tmp_path, 38e-3, growth=1.0)
-    with pytest.raises(MeasurementError, match="not settled"):
-        psrr(clocked(tmp_path), VDD18)
-
-
-def test_psrr_without_gain_at_2khz_fails(tmp_path):
-    psrr_files(tmp_path, 38e-3, gain=1e-3)
-    with pytest.raises(MeasurementError, match="did not reach"):
-        psrr(clocked(tmp_path), VDD18)
-
-
-def test_psrr_gain_away_from_2khz_fails(tmp_path):
-    psrr_files(tmp_path, 38e-3, frequency=2.5e3)
-    with pytest.raises(MeasurementError, match="nearest"):
-        psrr(clocked(tmp_path), VDD18)
-
-
-def test_psrr_with_a_chopper_off_its_rail_fails(tmp_path):
-    psrr_files(tmp_path, 38e-3, gates={**GATES_AT_RAILS, "p2": 0.9})
-    with pytest.raises(MeasurementError, match="not at a rail"):
-        psrr(clocked(tmp_path), VDD18)
-
-
-def test_psrr_with_too_short_a_record_fails(tmp_path):
-    psrr_files(tmp_path, 38e-3, stop=0.8e-3)
-    with pytest.raises(MeasurementError, match="no whole"):
+@pytest.mark.parametrize("change, message", [
+    ({"growth": 1.0}, "not settled"),
+    ({"gain": 1e-3}, "did not reach"),
+    ({"frequency": 2.5e3}, "nearest"),
+    ({"gates": {**GATES_AT_RAILS, "p2": 0.9}}, "not at a rail"),
+    ({"stop": 0.8e-3}, "no whole"),
+])
+def test_psrr_of_a_bad_run_fails(tmp_path, change, message):
+    psrr_files(tmp_path, 38e-3, **change)
+    with pytest.raises(MeasurementError, match=message):
         psrr(clocked(tmp_path), VDD18)
 
 

@@ -55,6 +55,14 @@ def mim(name, x, y, a, bnet, mf):
 NRD = P['NRA'] // 4
 
 
+def chopper(name, y, inp, inn, outp, outn):
+    """Four cmos switches that pass inp to outp in phase 1 and cross over in phase 2."""
+    pairs = [(inp, 'P1', outp), (inn, 'P1', outn), (inp, 'P2', outn), (inn, 'P2', outp)]
+    for i, (drain, phase, source) in enumerate(pairs):
+        s.mos('nfet_01v8', f'{name}{"ACEG"[i]}', X(2 * i + 0.5), y, 2, 0.15, drain, phase, source, 'VSS')
+        s.mos('pfet_01v8_lvt', f'{name}{"BDFH"[i]}', X(2 * i + 1.5), y, 2, 0.35, drain, f'{phase}B', source, 'VDD')
+
+
 def frac(units):
     """units as n in series times p in parallel"""
     for p in range(1, 9):
@@ -99,12 +107,7 @@ for i, (side, sn) in enumerate((('P', 'SP'), ('N', 'SN'))):
     rstring(f'RD{side}', X(x0 + 3), -1000, f'XD{side}', sn, NRD, f'RD{side}')
 
 s.text(-100, -860, 'X2: demodulates the signal current at the split outputs')
-for i, (nm, model, w, l, d, g, src, b) in enumerate([
-        ('MX2A', 'nfet_01v8', 2, 0.15, 'AP', 'P1', 'BP', 'VSS'), ('MX2B', 'pfet_01v8_lvt', 2, 0.35, 'AP', 'P1B', 'BP', 'VDD'),
-        ('MX2C', 'nfet_01v8', 2, 0.15, 'AN', 'P1', 'BN', 'VSS'), ('MX2D', 'pfet_01v8_lvt', 2, 0.35, 'AN', 'P1B', 'BN', 'VDD'),
-        ('MX2E', 'nfet_01v8', 2, 0.15, 'AP', 'P2', 'BN', 'VSS'), ('MX2F', 'pfet_01v8_lvt', 2, 0.35, 'AP', 'P2B', 'BN', 'VDD'),
-        ('MX2G', 'nfet_01v8', 2, 0.15, 'AN', 'P2', 'BP', 'VSS'), ('MX2H', 'pfet_01v8_lvt', 2, 0.35, 'AN', 'P2B', 'BP', 'VDD')]):
-    s.mos(model, nm, X(i + 0.5), -700, w, l, d, g, src, b)
+chopper('MX2', -700, 'AP', 'AN', 'BP', 'BN')
 
 s.text(-100, -560, 'nmos cascodes')
 s.mos('nfet_01v8', 'MCP', X(0.5), -400, P['WC'], P['LC'], 'HP', 'VCN2', 'BP', 'VSS')
@@ -117,12 +120,7 @@ s.mos('pfet_01v8_lvt', 'MQP', X(4.5), -400, P['WQ'], P['LQ'], 'HP', 'VCP', 'QP',
 s.mos('pfet_01v8_lvt', 'MQN', X(5.5), -400, P['WQ'], P['LQ'], 'HN', 'VCP', 'QN', 'VDD', nf=P['NFQ'])
 
 s.text(-100, -260, 'X3: remodulates the load offset and flicker')
-for i, (nm, model, w, l, d, g, src, b) in enumerate([
-        ('MX3A', 'nfet_01v8', 2, 0.15, 'LP', 'P1', 'QP', 'VSS'), ('MX3B', 'pfet_01v8_lvt', 2, 0.35, 'LP', 'P1B', 'QP', 'VDD'),
-        ('MX3C', 'nfet_01v8', 2, 0.15, 'LN', 'P1', 'QN', 'VSS'), ('MX3D', 'pfet_01v8_lvt', 2, 0.35, 'LN', 'P1B', 'QN', 'VDD'),
-        ('MX3E', 'nfet_01v8', 2, 0.15, 'LP', 'P2', 'QN', 'VSS'), ('MX3F', 'pfet_01v8_lvt', 2, 0.35, 'LP', 'P2B', 'QN', 'VDD'),
-        ('MX3G', 'nfet_01v8', 2, 0.15, 'LN', 'P2', 'QP', 'VSS'), ('MX3H', 'pfet_01v8_lvt', 2, 0.35, 'LN', 'P2B', 'QP', 'VDD')]):
-    s.mos(model, nm, X(i + 0.5), -100, w, l, d, g, src, b)
+chopper('MX3', -100, 'LP', 'LN', 'QP', 'QN')
 
 s.text(-100, 40, f'class-a output, {2 * P["KO"]} uA, sinks on the sink reference')
 s.mos('pfet_01v8_lvt', 'MOP', X(0.5), 200, P['WO'], P['LO'], 'O1P', 'HP', 'VDD', 'VDD', nf=P['NFO'])

@@ -71,28 +71,30 @@ offset, the noise and the supply current:
 
     make chain
 
-The drawn core, written to build/layout by Magic, and its picture in doc/fe_core-layout.png:
-
-    make layout
-    make layout-png
+The chain simulates fe_core from its drawn layout: `make layout` writes the GDS into build/layout, `make extracted`
+extracts it through `signoff extract` and merges each transistor's fingers into one device for the chain benches, and
+`make layout-png` redraws doc/fe_core-layout.png.
 
 The measurement tests:
 
     make test
 
-`.ci/run` installs what it needs, builds, runs the tests and `signoff run` on each configuration in signoff/, and
-prints the open items. `make crossings` and `make mismatch` run the longer records that CI leaves out and write them
-to doc/records.
+`.ci/run` installs what it needs, builds, runs the tests and `signoff run` on each configuration in signoff/
+(hodrel, the whole chain, and fe_core, the drawn core with its DRC, LVS and buffer loops), and prints the wall time
+of every bench run and the open items. `make crossings`, `make mismatch` and `make -j3 review` run the longer records
+that CI leaves out and write them to doc/records.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells: iref, nonov, chop, fe_core, fb_gm, fc_out, gmc, fcm (gmc, fcm and fc_out are typed out by the scripts in xschem/gen, run by `make schematics`) |
-| layout/ | the Magic script that draws fe_core from the kit's device generators, and the script of its picture |
+| layout/ | the Magic script that draws fe_core from the kit's device generators, the script of its picture, and the finger merge of its extraction |
 | spice/ | hand-written levels: clkgen, cfia, filt, hodrel |
 | benches/ | chain benches, block benches (benches/blocks) and shared bench parts |
 | hodrel_meas/ | measurements run after the chain benches |
-| tests/ | tests of the measurements and the planted circuit fault |
+| tests/ | tests of the measurements and of the finger merge, and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, the specification's limits and the open items |
-| doc/ | design review, design notes and recorded runs |
+| records/ | configurations of the runs kept out of CI (mismatch of R2 against R1, review runs) |
+| scripts/ | the bench time report of CI |
+| doc/ | design review, design notes, recorded runs (doc/records) and the layout picture |

@@ -267,6 +267,9 @@ The CMFB loop of the chain (pm_cmfb) no longer reads at ff_hot: its return ratio
 corner, since the higher impedance at HP raised the gain of the positive common-mode loop through the feedback-pair
 tails (see that entry) above unity there too. The block bench of fc_out alone gives 80 to 85 degrees.
 
+With the quieter buffer loads of fe_core and this fc_out together, the noise bench gives 27.8, 26.6 and 28.4 nV/rtHz
+at tt, ss_cold and ff_hot on the extracted core (whole signoff run at commit 69a82c7).
+
 
 ## Extracted core in the chain
 
@@ -340,3 +343,25 @@ the reset instead of 5 us, which took that run and two others past the point in 
 Gear integration, abstol = 1e-11, gmin = 1e-11 and chgtol = 1e-15 also helped, but Gear cost 37 % more, chgtol 56 %
 more, and the other two loosen tolerances on currents of the size that sets the offset. xmu = 0.4 is in [spice] for
 every simulation.
+
+## Offset with mismatch, sample by sample
+
+The chain's residual offset splits into the first stage's own residual (idle's stage1_offset_uv, read at O1 and
+referred through the first-stage gain) and the filter's share, which is the rest. stage1_static gives each sample's
+core offset before chopping. Same seeds at tt, whole signoff run at commit 69a82c7, extracted core:
+
+| Sample | Core offset (mV) | First stage (uV) | Chain (uV) | Ripple at O1 (mV) |
+|---|---|---|---|---|
+| 2 | 0.45 | 3.6 | 2.8 | 16 |
+| 3 | -0.42 | 1.0 | 0.5 | 16 |
+| 4 | -2.21 | -2.9 | 2.6 | 81 |
+| 5 | 0.00 | -5.0 | -4.9 | 0 |
+| 6 | 1.56 | -3.3 | -11.5 | 56 |
+| 7 | 1.52 | 3.0 | 6.6 | 55 |
+| 8 | 0.85 | 6.2 | 0.9 | 31 |
+| 10 | 2.42 | -1.8 | 3.1 | 88 |
+
+Samples 1 and 9 gave no idle value (open items). The first stage's residual does not follow its core offset (sample 5
+has none and the second largest residual), so it is not the ripple's own error. The filter's share, -8.2 to +5.5 uV,
+matches its input-referred sigma of about 1.9 mV divided by the first-stage gain of 500. The residual of the first
+stage is left to the charge injection of X1, X2 and X3, which these runs do not split up.
