@@ -137,7 +137,9 @@ Review of the first circuit
      - vntol = 1e-4 for every simulation (the supply ramp's sub-threshold chatter), a thermopile common mode that
        ramps with the supply, the filter cut from 365 to 188 transistors, shorter plateaus with fitted settling, the
        psrr gain from an .ac of the same deck.
-     - Every chain bench at every corner in CI; doc/records/ci-times.txt holds each run's time.
+     - Every chain bench at every corner in CI; doc/records/ci-times.txt holds each run's time. The CI run of commit
+       620ca75 took 27.6 minutes on 8 cores, with no run stopped; four runs with mismatch did not settle and stand
+       in the open items.
    * - 13
      - Offset with mismatch was judged at tt only, while the X3 loads sat at the triode edge at ss_cold.
      - high

@@ -32,33 +32,37 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 
 ## Results
 
-Figures from `signoff sim` of the benches on the schematics, 24 Dec 2026: the step rows with R2 of 254 units (the
-present circuit), the other rows from the run before R2 grew from 250 units, which moves them by well under their
-margins. The final CI run (`.ci/run` of this commit) was not complete when this table was written.
+Figures from the CI run of commit 620ca75 (`.ci/run` on a clean clone, 24 Dec 2026). fe_core is simulated from the
+extraction of its drawn layout (DRC and LVS clean, 40012 um2), and every other cell from its schematic; signoff's own
+table calls the chain "the schematic" for that reason. Rows with mismatch give the range over their samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain (V/V) | 1900 to 2060 | 1975 | 1913 | no value | open at ff_hot (the 0 Ohm run aborts) |
-| gain_loss (%) | -1 to 1 | 0.05 | 0.06 | no value | open at ff_hot |
-| offset (uV) | -25 to 25 | 0.00 | 0.00 | 0.00 | met without mismatch |
-| offset_mismatch (uV) | -25 to 25 | -27.8 to 23.4 | | | open, 2 of 10 seeds outside |
-| noise (nV/rtHz) | 40 | 44.4 | 46.9 | 43.7 | open |
-| psrr (uV) | 20 | 0.00 | 0.00 | 0.00 | met without mismatch |
-| psrr_mismatch (uV) | 20 | 0.4 to 3.9 | | | met at tt on 3 seeds |
-| linearity (%) | 1 | 0.065 | 0.235 | | met at tt and ss_cold |
-| supply current (uA) | 400 | 274 | | | met |
-| pm_buffer (deg) | 55 | 86.4 | 70.6 | 84.5 | met |
-| pm_main (deg) | 55 | 90.0 | 90.0 | 90.2 | met |
-| pm_cmfb (deg) | 55 | not measured | not measured | 68.4 | open (parasitic loop, design notes) |
+| gain (V/V) | 1900 to 2060 | 1978.8 | 1958.5 | 1976.3 | met |
+| gain_loss (%) | -1 to 1 | 0.064 | 0.049 | 0.086 | met |
+| offset (uV) | -25 to 25 | -0.23 | 0.27 | -0.34 | met |
+| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -11.5 to 6.6 | | | open: sample 1 not settled |
+| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | 1.4 to 15.6 | 0.4 to 2.7 | open: ff_hot sample 1 not settled |
+| noise (nV/rtHz) | 40 | 27.8 | 26.6 | 28.4 | met (stretch 25 missed) |
+| psrr (uV) | 20 | 0.85 | 0.77 | 0.88 | met |
+| psrr_mismatch, 3 samples (uV) | 20 | 2.4 to 4.0 | 3.7 to 7.1 | 1.6 to 3.0 | open: ss_cold sample 1 not settled |
+| linearity (%) | 1 | 0.048 | 0.018 | 0.042 | met |
+| supply current (uA) | 400 | 266 | | | met |
+| pm_buffer (deg) | 55 | 78.9 | 73.1 | 78.0 | met |
+| pm_main (deg) | 55 | 90.0 | 90.0 | 90.0 | met |
+| pm_cmfb (deg) | 55 | 72.7 | 78.5 | 66.8 | met |
 | pm_filter_cm (deg) | 55 | 64.5 | 64.1 | 66.1 | met |
-| boost_loop | 0.5 | 0.0009 | 0.0013 | | met at tt and ss_cold |
+| boost_loop | 0.5 | 0.0026 | 0.0030 | 0.0024 | met |
 | ref_start (uA) | 0.5 | 1.95 | 1.41 | 2.61 | met |
-| main loop DC gain (dB) | 46 | 64.2 | 62.0 | 48.9 | met |
+| core_buffer_pm, drawn core alone (deg) | 55 | 88.0 | 90.7 | 85.0 | met |
+| main_loop_dc (dB) | 46 | 80.7 | 80.1 | 66.9 | met |
+| fb_transfer (%) | -0.5 to 0.5 | -0.17 | -0.08 | -0.19 | met |
+| core_offset, 10 samples, 3 sigma (mV) | 2.5 | 5.9 | | | open |
 
-Every figure above comes from the schematics. fe_core is drawn, but the chain still simulates its schematic. The
-noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since ngspice
-has no periodic noise analysis. Rows that are not met, and parts that are not built yet, are listed in signoff/pending
-with their figures and reasons.
+The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since
+ngspice has no periodic noise analysis. Rows that are not met, and parts that are not built yet (the real-number
+model, clkgen's SystemVerilog and flow, and their rows), are listed in signoff/pending with their figures and
+reasons. doc/records/ci-times.txt holds the time of every bench run in that CI run (27.6 minutes in all on 8 cores).
 
 ## Running
 
