@@ -65,8 +65,12 @@ crossings: netlist
 
 mismatch: netlist
 	@mkdir -p doc/records
-	{ echo "written by make mismatch: step on 10 mismatch seeds at tt and ss_cold"; \
+	{ echo "written by make mismatch at commit $$(git rev-parse --short HEAD): step on 10 mismatch seeds at tt and ss_cold"; \
 	  signoff sim records/mismatch.toml step --corner tt,ss_cold --samples 10 --out build/mismatch; \
+	  echo "gain of each run:"; \
+	  for run in build/mismatch/spec/step/*/; do \
+	    echo "$$(basename $$run) $$(grep -h '^gain = ' $$run/post.log 2>/dev/null || echo 'no value')"; \
+	  done; \
 	} 2>&1 | tee doc/records/mismatch.txt
 
 # review runs of the design review, one log each, gathered into doc/records/review.txt (make -j4 review)

@@ -78,7 +78,8 @@ read its netlists and ran the step bench again, found cases 11 to 18 (second tab
      - medium
      - R1 of 32 units at w = 0.5 um, R2 of 250 units.
      - ``make mismatch`` runs step on 10 seeds at tt and ss_cold (the row gain_mismatch of records/mismatch.toml)
-       and records the result in doc/records.
+       and records the result in doc/records/mismatch.txt. At commit f2948f3, 11 of 20 runs gave gains of 1956.9 to
+       2007.8, and the other nine did not settle or stopped (open items).
    * - 9
      - A synchronised CHOP_EN cannot set the chopper phase in .op, .ac or .noise.
      - medium

@@ -340,7 +340,8 @@ the ringing of the trapezoidal rule. xmu = 0.4, which blends in backward Euler, 
 cost about 4 % on a 0.25 ms cut of the chain. rshunt = 1e12, vntol = 1e-5 and itl4 of 40 or 100 did not help.
 With xmu = 0.4 the whole run at that commit still lost idle sample 1 at tt, at 19.9 us. The clock now starts 1 us after
 the reset instead of 5 us, which took that run and two others past the point in cuts of 50 s each, and no run of
-the CI run of commit 620ca75 stopped.
+the CI runs of commits 620ca75 and f2948f3 stopped. The stop is not gone, though: `make mismatch` at f2948f3 lost
+step samples 1 and 3 at tt at 19.9 and 19.6 us, with the clock already running. Its cause is still open.
 Gear integration, abstol = 1e-11, gmin = 1e-11 and chgtol = 1e-15 also helped, but Gear cost 37 % more, chgtol 56 %
 more, and the other two loosen tolerances on currents of the size that sets the offset. xmu = 0.4 is in [spice] for
 every simulation.
