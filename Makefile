@@ -55,7 +55,7 @@ chain: netlist extracted
 # runs too long for CI, recorded in doc/records
 BLOCKS := blk_iref blk_clkgen blk_nonov blk_chop blk_gmc blk_filt blk_fe blk_fbgm blk_fcout
 
-crossings: netlist
+crossings: netlist extracted
 	@mkdir -p doc/records
 	{ echo "written by make crossings: block benches at ss, 1.71 V, 85 C (ss_hot) and ff, 1.71 V, -40 C (ff_cold)"; \
 	  for bench in $(BLOCKS); do \
@@ -63,7 +63,7 @@ crossings: netlist
 	    signoff sim signoff/hodrel.toml $$bench --corner ff_hot --at vdd=1.71 --at temp=-40 --out build/crossings/ff_cold; \
 	  done; } 2>&1 | tee doc/records/crossings.txt
 
-mismatch: netlist
+mismatch: netlist extracted
 	@mkdir -p doc/records
 	{ echo "written by make mismatch at commit $$(git rev-parse --short HEAD): step on 10 mismatch seeds at tt and ss_cold"; \
 	  signoff sim records/mismatch.toml step --corner tt,ss_cold --samples 10 --out build/mismatch; \
@@ -73,20 +73,25 @@ mismatch: netlist
 	  done; \
 	} 2>&1 | tee doc/records/mismatch.txt
 
-# review runs of the design review, one log each, gathered into doc/records/review.txt (make -j4 review)
+# review runs of the design review, one log each, gathered into doc/records/review.txt (make -j3 review)
 REVIEW_RUNS := class_a step_cap boost_cap
 
-build/review/class_a.txt: netlist
-	@mkdir -p build/review
+# idle with 2 mV more threshold on the p-side class-a device, typed out from idle itself so the two cannot drift
+build/review/idle_class_a.sp: benches/idle.sp | build/review
+	sed 's/^tran /alter @m.xdut.xcore.xcfia.xfc.xmop.msky130_fd_pr__pfet_01v8_lvt[delvto] = 2m\n\ntran /' $< > $@
+	@grep -q delvto $@ || { echo "no tran line in $<"; exit 1; }
+
+build/review/class_a.txt: build/review/idle_class_a.sp netlist extracted
 	signoff sim records/review.toml idle_class_a --corner tt --schematic --out build/review/class_a > $@ 2>&1
 
-build/review/step_cap.txt: netlist
-	@mkdir -p build/review
+build/review/step_cap.txt: netlist extracted | build/review
 	signoff sim records/review.toml step --corner ss_cold_cap_low,ff_hot_cap_high --out build/review/step_cap > $@ 2>&1
 
-build/review/boost_cap.txt: netlist
-	@mkdir -p build/review
+build/review/boost_cap.txt: netlist extracted | build/review
 	signoff sim records/review.toml boost --corner ss_cold_cap_low,ff_hot_cap_high --out build/review/boost_cap > $@ 2>&1
+
+build/review:
+	mkdir -p $@
 
 review: $(patsubst %,build/review/%.txt,$(REVIEW_RUNS))
 	@mkdir -p doc/records

@@ -3,8 +3,8 @@
 * transient values ramp the supply and release the reset once the reference has started
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vss vss 0 0
-* the clock starts 1 us after the reset: on the extracted core a quiet 5 us before the first edge let the
-* trapezoidal rule ring until the time step collapsed
+* the clock starts 1 us after the reset: with 5 us between them, three runs on the extracted core stopped with
+* "timestep too small" just before the first edge
 vclk clk_s 0 dc 0 pulse(0 {vdd} 16u 10n 10n 3.115u 6.25u)
 rclk clk_s clk 1k
 vrst rst_s 0 dc 0 pwl(0 0 15u 0 15.01u {vdd})
