@@ -52,8 +52,14 @@ def tail_mean(time, values, share=0.1, min_samples=3):
     return window_mean(time, values, start, time[-1], min_samples)
 
 
-def tone(time, values, frequency, settle=0.5e-3, stop=None, points_per_period=4000):
-    """Complex peak amplitude at frequency over the last whole periods after settle that end at stop."""
+def tone(time, values, frequency, settle=0.5e-3, stop=None, points_per_period=4000,
+         decay_range=(10e-6, 2e-3), decay_steps=200):
+    """Complex peak amplitude at frequency over the last whole periods after settle that end at stop.
+
+    A single-bin DFT over whole periods rejects the chopper ripple and its products, but not the tail of a
+    start-up transient. That tail is fitted as one decaying exponential on the chopper-period means, together
+    with a constant and the tone, and its own share of the DFT bin is taken off.
+    """
     stop = time[-1] if stop is None else stop
     period = 1 / frequency
     count = math.floor((stop - time[0] - settle) / period + 1e-9)
@@ -63,10 +69,29 @@ def tone(time, values, frequency, settle=0.5e-3, stop=None, points_per_period=40
     start = stop - count * period
     window(time, values, start, stop, SAMPLES_PER_CHOP_PERIOD * count * period / CHOP_PERIOD)
 
-    # ngspice steps are not uniform, so resample before the single-bin DFT
+    # ngspice steps are not uniform, so resample before the DFT
     offsets = np.arange(count * points_per_period) * (period / points_per_period)
     samples = np.interp(start + offsets, time, values)
-    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * offsets))
+    rotation = np.exp(-2j * np.pi * frequency * offsets)
+    bin_value = 2 * np.mean(samples * rotation)
+
+    # transient tail from the chopper-period means, in which the ripple averages out
+    chops = int(round(count * period / CHOP_PERIOD))
+    means = np.array([window_mean(time, values, start + index * CHOP_PERIOD, start + (index + 1) * CHOP_PERIOD)
+                      for index in range(chops)])
+    centres = (np.arange(chops) + 0.5) * CHOP_PERIOD
+    omega = 2 * np.pi * frequency
+    best = None
+    for tau in np.geomspace(*decay_range, decay_steps):
+        half = CHOP_PERIOD / (2 * tau)
+        decay = np.exp(-centres / tau) * np.sinh(half) / half
+        basis = np.column_stack((np.ones(chops), decay, np.cos(omega * centres), np.sin(omega * centres)))
+        coefficients = np.linalg.lstsq(basis, means, rcond=None)[0]
+        residual = float(np.sum((basis @ coefficients - means) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, coefficients[1])
+    _, tau, size = best
+    return bin_value - size * 2 * np.mean(np.exp(-offsets / tau) * rotation)
 
 
 def clock_errors(time, phase, vdd, half_period=CHOP_PERIOD / 2, tolerance=50e-9):

@@ -39,10 +39,11 @@ GATES_AT_RAILS = {"p1": 1.8, "p1b": 0.0, "p2": 0.0, "p2b": 1.8, "ph": 0.0}
 
 
 def psrr_files(folder, output_2k, gain=1900.0, stop=1.1e-3, growth=0.0, frequency=2e3, gates=GATES_AT_RAILS,
-               static_output=2e-6):
+               static_output=2e-6, start_up=0.0, onset=0.0):
     time = time_grid(stop)
-    amplitude = output_2k * (1 + growth * time / stop)
-    supply = sine(time, 1.0, 2e3, 1.1) * amplitude + sine(time, 5e-3, 82e3) + square(time, 20e-3)
+    amplitude = output_2k * (1 + growth * time / stop) * (time >= onset)
+    supply = (sine(time, 1.0, 2e3, 1.1) * amplitude + sine(time, 5e-3, 82e3) + square(time, 20e-3)
+              + start_up * np.exp(-(time - 0.1e-3) / 115e-6))
     write_wrdata(folder / "psrr_tone.dat", ["time", "vout"], [time, supply])
     response = gain * np.exp(-0.4j)
     frequency_file(folder / "psrr_gain.dat", ["gr", "gi"], np.array([frequency]),
@@ -72,6 +73,12 @@ def test_psrr_fails_without_the_static_operating_point(tmp_path):
         psrr(clocked(tmp_path), VDD18)
 
 
+def test_psrr_takes_off_the_tail_of_the_start_up(tmp_path):
+    # 250 mV at 0.1 ms still leaves about 2 mV at the start of the last window, as much as the tone
+    psrr_files(tmp_path, 3.8e-3, start_up=0.25)
+    assert psrr(clocked(tmp_path), VDD18)["tone_uv"] == pytest.approx(2.0, rel=2e-2)
+
+
 def test_psrr_follows_the_gain(tmp_path):
     psrr_files(tmp_path, 38e-3, gain=950.0)
     assert psrr(clocked(tmp_path), VDD18)["tone_uv"] == pytest.approx(40.0, rel=2e-3)
@@ -83,7 +90,7 @@ def test_psrr_of_an_output_without_a_2khz_product(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"growth": 1.0}, "not settled"),
+    ({"growth": 8.0, "onset": 0.7e-3}, "not settled"),
     ({"gain": 1e-3}, "did not reach"),
     ({"frequency": 2.5e3}, "nearest"),
     ({"gates": {**GATES_AT_RAILS, "p2": 0.9}}, "not at a rail"),
