@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: review all netlist layout extracted layout-png schematics test chain crossings mismatch clean
+.PHONY: review common-mode all netlist layout extracted layout-png schematics test chain crossings mismatch clean
 
 all: netlist
 
@@ -83,6 +83,28 @@ build/review/idle_class_a.sp: benches/idle.sp | build/review
 
 build/review/class_a.txt: build/review/idle_class_a.sp netlist extracted
 	signoff sim records/review.toml idle_class_a --corner tt --schematic --out build/review/class_a > $@ 2>&1
+
+# step with the thermopile common mode at 0.80 V and 0.90 V instead of 0.85 V, typed out from step and its drive
+build/review/drive_cm%.spice: benches/parts/drive.spice | build/review
+	sed 's/^vcmi cmi 0 dc 0.85 pwl(0 0 10u 0.85)$$/vcmi cmi 0 dc 0.$* pwl(0 0 10u 0.$*)/' $< > $@
+	@grep -q '^vcmi cmi 0 dc 0.$* ' $@ || { echo "no vcmi line in $<"; exit 1; }
+
+.SECONDARY: build/review/drive_cm80.spice build/review/drive_cm90.spice
+
+build/review/step_cm%.sp: benches/step.sp build/review/drive_cm%.spice
+	sed 's|^.include $$ROOT/benches/parts/drive.spice$$|.include $$ROOT/build/review/drive_cm$*.spice|' $< > $@
+	@grep -q 'drive_cm$*' $@ || { echo "no drive include in $<"; exit 1; }
+
+build/review/step_cm%.txt: build/review/step_cm%.sp netlist extracted
+	signoff sim records/review.toml step_cm$* --corner tt --out build/review/step_cm$* > $@ 2>&1
+
+# the gain against the thermopile common mode (make -j2 common-mode)
+common-mode: build/review/step_cm80.txt build/review/step_cm90.txt
+	@mkdir -p doc/records
+	{ echo "written by make common-mode at commit $$(git rev-parse --short HEAD): step at tt with the thermopile common"; \
+	  echo "mode at 0.80 V and 0.90 V, against 0.85 V in the step bench"; \
+	  cat $^; } > doc/records/common-mode.txt
+	cat doc/records/common-mode.txt
 
 build/review/step_cap.txt: netlist extracted | build/review
 	signoff sim records/review.toml step --corner ss_cold_cap_low,ff_hot_cap_high --out build/review/step_cap > $@ 2>&1
