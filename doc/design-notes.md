@@ -330,6 +330,41 @@ window with a fit residual of 0.0108 %, and sample 1 at ff_hot wandered by about
 input) late in its first plateau, which no exponential fits. A step held for 0.8 ms would settle sample 9, but it
 would put CI over its 30 minutes (idle is already more than half of CI's time), so those runs stay open.
 
+## Numerical wobble of the period means
+
+The mismatch runs that did not settle share one cause, which lies in the simulation. Sample 1 has the largest core
+offset of the ten seeds at tt and at ff_hot, and its chopper-period means carry a slow, irregular wobble on top of
+the first stage's exponential settling. Reruns of idle sample 1 up to 1.0 ms with only the time-step control changed
+(plain ngspice with signoff's start-up settings, 24 Dec 2026, commit a8493e7) gave these rms residuals of one
+exponential fitted to the zero-input plateau from 0.4 ms:
+
+| Run | Output residual (uV) | First-stage residual (uV) | CPU time |
+|---|---|---|---|
+| tt, as in CI (trtol 7, steps of at most 100 ns) | 43.4 | 13.6 | 1 |
+| tt, steps of at most 20 ns | 120.5 | 38.8 | about 2 |
+| tt, steps of at most 200 ns | 224.5 | 67.0 | |
+| tt, xmu 0.2 | 79.9 | 22.5 | |
+| tt, trtol 3 | 2.3 | 0.8 | about 1.6 |
+| tt, trtol 2 | 17.1 | 5.0 | |
+| tt, trtol 1 | 0.2 | 0.1 | about 2.6 |
+| ff_hot, as in CI | 122.1 | 33.5 | 1 |
+| ff_hot, trtol 1 | 1.9 | 0.6 | |
+
+The residual moves by a factor of 50 with settings that leave the circuit alone, and only the tightest truncation
+error tolerance takes it away, so the wobble is integration error. The fitted offsets of the runs differ by up to
+0.4 uV at the input, which the rows do not notice, but a wobble of 0.01 % of the 200 uV step fails the settling
+check of a plateau. The error is largest at the chopper edges, where the ripple of a large core offset is flipped,
+and it grows with that offset: the seeds without one show 3 to 6 uV at the first stage. trtol 1 would cost about
+2.6 times the CPU time of every chain bench, which CI cannot carry, so the fix taken is on the circuit's side: the
+core offset is brought down to its budget (section First-stage core offset).
+
+The same sample at ss_cold held psrr open for a different reason. Its start-up transient, 280 mV at the output at
+0.1 ms, still leaves a few millivolts in the first tone window, and a single-bin DFT over one 2 kHz period does not
+reject a decaying tail. The tone is now read after the tail is fitted as one exponential on the chopper-period means
+(together with a constant and the tone) and its share of the DFT bin is taken off. On that run's data the tone reads
+2.43 uV over the last period and over the one a quarter period earlier, where the DFT alone read 3.07 and 2.32 uV.
+The nominal run at ss_cold reads 0.77 uV either way.
+
 ## Trapezoidal ringing before the clock starts
 
 On the extraction three runs stopped with "timestep too small" between 19.2 and 19.5 us, after the reset and before
