@@ -344,10 +344,11 @@ exponential fitted to the zero-input plateau from 0.4 ms:
 | tt, steps of at most 20 ns | 120.5 | 38.8 | about 2 |
 | tt, steps of at most 200 ns | 224.5 | 67.0 | |
 | tt, xmu 0.2 | 79.9 | 22.5 | |
-| tt, trtol 3 | 2.3 | 0.8 | about 1.6 |
+| tt, trtol 3 | 2.3 | 0.8 | 1.43 |
 | tt, trtol 2 | 17.1 | 5.0 | |
 | tt, trtol 1 | 0.2 | 0.1 | about 2.6 |
 | ff_hot, as in CI | 122.1 | 33.5 | 1 |
+| ff_hot, trtol 3 | 43.9 | 12.2 | 1.57 |
 | ff_hot, trtol 1 | 1.9 | 0.6 | |
 
 The residual moves by a factor of 50 with settings that leave the circuit alone, and only the tightest truncation
@@ -355,7 +356,8 @@ error tolerance takes it away, so the wobble is integration error. The fitted of
 0.4 uV at the input, which the rows do not notice, but a wobble of 0.01 % of the 200 uV step fails the settling
 check of a plateau. The error is largest at the chopper edges, where the ripple of a large core offset is flipped,
 and it grows with that offset: the seeds without one show 3 to 6 uV at the first stage. trtol 1 would cost about
-2.6 times the CPU time of every chain bench, which CI cannot carry, so the fix taken is on the circuit's side: the
+2.6 times the CPU time of every chain bench and trtol 3 about 1.5 times while it still fails at ff_hot, which CI
+cannot carry, so the fix taken is on the circuit's side: the
 core offset is brought down to its budget (section First-stage core offset).
 
 The same sample at ss_cold held psrr open for a different reason. Its start-up transient, 280 mV at the output at
