@@ -101,13 +101,26 @@ C {lab_pin.sym} 1020 270 0 1 {name=l67 lab=CMO,XBL[1:2]}
 C {lab_pin.sym} 980 300 0 0 {name=l68 lab=IB}
 C {lab_pin.sym} 1020 330 0 1 {name=l69 lab=XBL[1:2],VSS}
 C {lab_pin.sym} 1020 300 0 1 {name=l70 lab=VSS}
+T {keepers one lvt drop below VCM: until PF brings up the tail, MBA and MBL pull DA and CMO to VSS and the} 1200 180 0 0 0.3 0.3 {}
+T {long stacks on them carry no current, where the kit model gives their inner nodes a capacitance that} 1200 210 0 0 0.3 0.3 {}
+T {changes sign with vds. The keepers are off once the loop runs.} 1200 240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MKA W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 1180 300 0 0 {name=l72 lab=VCM}
+C {lab_pin.sym} 1220 330 0 1 {name=l73 lab=DA}
+C {lab_pin.sym} 1220 300 0 1 {name=l74 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=MKO W=4 L=1 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 1380 300 0 0 {name=l76 lab=VCM}
+C {lab_pin.sym} 1420 330 0 1 {name=l77 lab=CMO}
+C {lab_pin.sym} 1420 300 0 1 {name=l78 lab=VSS}
 T {estimated wiring, the cmo route reaches every cell on the node} -100 440 0 0 0.3 0.3 {}
 C {capa.sym} 0 600 0 0 {name=CWM value=10f m=1}
-C {lab_pin.sym} 0 570 0 1 {name=l71 lab=M}
-C {lab_pin.sym} 0 630 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 0 570 0 1 {name=l79 lab=M}
+C {lab_pin.sym} 0 630 0 1 {name=l80 lab=VSS}
 C {capa.sym} 200 600 0 0 {name=CWO value=50f m=1}
-C {lab_pin.sym} 200 570 0 1 {name=l73 lab=CMO}
-C {lab_pin.sym} 200 630 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 200 570 0 1 {name=l81 lab=CMO}
+C {lab_pin.sym} 200 630 0 1 {name=l82 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=OP}

@@ -3,7 +3,8 @@ import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 from schlib import Sch
-P = dict(LNF=16, N=3, WF=12, LF=20, NF=3, WT=7.5, LT=20, NT=3, WS=2, LS=20, NS=3, WA=1, LA=4, MA='pfet_01v8_lvt')
+P = dict(LNF=16, N=3, WF=12, LF=20, NF=3, WT=7.5, LT=20, NT=3, WS=2, LS=20, NS=3, WA=1, LA=4, MA='pfet_01v8_lvt',
+         WK=4, LK=1)
 if len(sys.argv) > 2:
     P.update(json.loads(sys.argv[2]))
 N = P['N']
@@ -39,6 +40,11 @@ s.stack('nfet_01v8', 'MDO', X(3.5), 300, P['WS'], P['LS'], P['NS'], 'CMO', 'VSS'
 s.text(X(4.5), 140, f'cell tail replicas on both sides: MDO carries fold minus tail current of {N} cells, as their sinks do at balance')
 s.stack('nfet_01v8', 'MBA', X(4.5), 300, P['WT'], P['LT'], P['NT'], 'DA', 'VSS', 'IB', 'VSS', 'XBA', mult=N)
 s.stack('nfet_01v8', 'MBL', X(5.5), 300, P['WT'], P['LT'], P['NT'], 'CMO', 'VSS', 'IB', 'VSS', 'XBL', mult=N)
+s.text(X(6.5), 180, 'keepers one lvt drop below VCM: until PF brings up the tail, MBA and MBL pull DA and CMO to VSS and the')
+s.text(X(6.5), 210, 'long stacks on them carry no current, where the kit model gives their inner nodes a capacitance that')
+s.text(X(6.5), 240, 'changes sign with vds. The keepers are off once the loop runs.')
+s.mos('nfet_01v8_lvt', 'MKA', X(6.5), 300, P['WK'], P['LK'], 'VDD', 'VCM', 'DA', 'VSS')
+s.mos('nfet_01v8_lvt', 'MKO', X(7.5), 300, P['WK'], P['LK'], 'VDD', 'VCM', 'CMO', 'VSS')
 
 s.text(-100, 440, 'estimated wiring, the cmo route reaches every cell on the node')
 s.capa('CWM', X(0.5), 600, '10f', 'M', 'VSS')

@@ -179,10 +179,11 @@ one unit resistor, so its matching is unchanged.
 ## Convergence during the supply ramp
 
 The 0 Ohm run of the step bench at ff_hot did not finish in 20 minutes, and at tt a chain transient could stop with
-"timestep too small" at 20 us, when the clock starts, at a node inside a series stack of fcm (xcm1.xdo[1]). A chain
-transient of 0.3 ms at ff_hot took 325 CPU-seconds, and 215 of them went into the first 2 us, while VDD was below
-0.4 V. The filter alone showed the same thing after a supply ramp (101 s for 0.3 ms, against 7 s from an operating
-point), while one gmc cell and the reference alone were fast.
+"timestep too small" at 20 us, when the clock starts, at a node inside a series stack of fcm (xcm1.xdo[1]), the stop
+described in "Time-step stops while the filter starts". A chain transient of 0.3 ms at ff_hot took 325 CPU-seconds,
+and 215 of them went into the first 2 us, while VDD was below 0.4 V. The filter alone showed the same thing after a
+supply ramp (101 s for 0.3 ms, against 7 s from an operating point), while one gmc cell and the reference alone were
+fast.
 
 Cause: with the supply below every threshold the kit's NMOS body-resistance nodes (rbodymod) of the long filter
 devices carry currents in the femtoampere range and chatter by nanovolts from one iteration to the next. The default
@@ -330,21 +331,96 @@ window with a fit residual of 0.0108 %, and sample 1 at ff_hot wandered by about
 input) late in its first plateau, which no exponential fits. A step held for 0.8 ms would settle sample 9, but it
 would put CI over its 30 minutes (idle is already more than half of CI's time), so those runs stay open.
 
-## Trapezoidal ringing before the clock starts
+## Time-step stops while the filter starts
 
 On the extraction three runs stopped with "timestep too small" between 19.2 and 19.5 us, after the reset and before
 the first clock edge: idle and psrr at tt (at the branches of the input sense source and of the supply tone source)
 and idle sample 10 at tt (in the filter's common-mode control). The stop was reproduced only with signoff's own
-ngspice start-up settings. The branch current at the stop was about 0.15 nA and changed sign at every step, which is
-the ringing of the trapezoidal rule. xmu = 0.4, which blends in backward Euler, took all three past that point and
-cost about 4 % on a 0.25 ms cut of the chain. rshunt = 1e12, vntol = 1e-5 and itl4 of 40 or 100 did not help.
-With xmu = 0.4 the whole run at that commit still lost idle sample 1 at tt, at 19.9 us. The clock now starts 1 us after
-the reset instead of 5 us, which took that run and two others past the point in cuts of 50 s each, and no run of
-the CI runs of commits 620ca75 and f2948f3 stopped. The stop is not gone, though: `make mismatch` at f2948f3 lost
-step samples 1 and 3 at tt at 19.9 and 19.6 us, with the clock already running. Its cause is still open.
-Gear integration, abstol = 1e-11, gmin = 1e-11 and chgtol = 1e-15 also helped, but Gear cost 37 % more, chgtol 56 %
-more, and the other two loosen tolerances on currents of the size that sets the offset. xmu = 0.4 is in [spice] for
-every simulation.
+ngspice start-up settings. The branch current at the stop was about 0.15 nA and changed sign at every step, which was
+taken for the ringing of the trapezoidal rule. xmu = 0.4, which blends in backward Euler, took all three past that
+point and cost about 4 % on a 0.25 ms cut of the chain. With it the whole run at that commit still lost idle sample 1
+at tt, at 19.9 us, and after the clock was moved to 1 us after the reset, `make mismatch` at f2948f3 lost step samples
+1 and 3 at tt at 19.9 and 19.6 us. Gear integration, abstol = 1e-11, gmin = 1e-11 and chgtol = 1e-15 also took runs
+past the point. The stops do not follow the clock. They come while the filter's bias is still starting.
+
+Cause: every PF line of the filter is a 0.55 uA diode loaded by the gates of its long fold-source stacks, so the gmc
+fold sources start to conduct about 19 us into a chain transient and the tail of each fcm's error pair only at about
+37 us (tt, nominal). The replica sinks MBA and MBL run from IB from about 11 us on, and until the tail is up they pull
+DA and CMO of both fcm cells down, to within a millivolt of VSS from about 18 us. MDA, MDO and the output sinks of
+every gmc cell, whose gates are CMO, then carry no current. The inner nodes of these stacks of three W 2 L 20
+nfet_01v8 devices are held only by leakage (about 1e-11 S) and sit within a few vntol of VSS. In the runs that
+stopped, those of MDO wandered by 0.1 to 0.3 mV over a few time points.
+
+At that bias the kit's model of a long NMOS gives its source terminal a negative capacitance and its drain terminal a
+much larger positive one, and the two swap when VDS changes sign. An .ac at 1 kHz on one MDO device (W 2, L 20,
+mult 3, VDS = +-50 uV, tt) gives:
+
+| VG (V) | Terminal as source (fF) | Terminal as drain (fF) |
+|---|---|---|
+| 0 | -4.2 | 67 |
+| 0.1 | -5.1 | 116 |
+| 0.2 | 7.8 | 190 |
+| 0.3 | 52 | 273 |
+
+An inner node of MDO with its gates at 0.45 mV therefore has +63 fF while it lies between its neighbours and -7 fF
+once it is below both. Its charge has a maximum where it crosses a neighbour, and a step that needs more charge there
+has no solution nearby. A shorter step makes the charge term weigh more, so ngspice cuts the step down to 1e-19 s. At
+such steps the branch current of a zero-volt source that reaches the chain through femtofarads can no longer meet
+abstol, which is why the stops named the input sense source or the supply tone source. At ss_cold and ff_hot the
+source terminal stays positive (2.5 and 0.4 fF at VG = 0.1 V), and every stop of this kind was seen at tt. The source
+terminal of devices of L = 8 um and shorter stays positive at tt too.
+
+The evidence, all on cuts at tt with signoff's start-up settings:
+
+- Sample 1 (75 kOhm) and sample 3 (0 Ohm) stop at 19.944 and 19.554 us. Over the accepted points at steps below
+  1e-14 s, xcm1's xdo[1] moves by -0.27 and -0.31 mV, across xdo[2], and the body nodes of MDO follow it. No node
+  outside MDO moves by more than 3 uV.
+- Seeds 11 to 40 with both source resistances, cut at 25 us: 3 of 60 runs stop, at 19.12 to 19.34 us, two of them
+  naming xcm1.xdo[1] itself.
+- idle and psrr at tt with the clock at 20 us and without xmu, as at the commit that first stopped, stop at 19.21 us
+  on the present netlist. In idle the nodes that jump are the inner nodes and drains of the output sinks of gm2 and
+  gm3, whose gates are CMO as well.
+
+Mismatch does not make the fold. It gives every device of a stack its own threshold, and with it the leakages that
+decide where the floating nodes sit and when they cross. The nominal idle and psrr runs stopped the same way.
+
+Fix: two keepers in fcm, MKA on DA and MKO on CMO, each an nfet_01v8_lvt of W 4 L 1 with its drain at VDD and its gate
+at VCM. While the tail is off they carry the 0.85 uA of MBA and MBL and hold DA and CMO at 0.29, 0.23 and 0.35 V at
+tt, ss_cold and ff_hot (operating point of MBL, MDO and MKO alone with 2 uA into the IB diode). In that state MDO
+conducts, its inner nodes sit 5 to 35 mV above VSS and in order, and every device of the stacks on CMO and DA has at
+least 0.2 V of VGS, where both of its terminals are positive. In the chain at tt CMO holds 0.30 V from 15 us until the
+tail takes over at about 37 us, and the inner nodes of MDO, which come out of the supply ramp up to 0.2 V high, move
+towards that state by tens of millivolts instead of sitting at VDS = 0. Once the loop runs, CMO and DA sit between
+2 mV below VCM and 40 mV above it, and each keeper carries 5 to 14 fA (step sample 2 at tt, 0.3 ms) and at most 5 pA
+at ff_hot, drain junction included, against 0.8 uA in MDO and alike on both sides of the pair. blk_filt gives the same
+figures as before at all three corners to four digits (fcm1_pm_deg 64.45 and 64.44 degrees at tt).
+
+A keeper gated from IB holds CMO only at 0.18 V at tt, which leaves the upper stack devices where the source terminal
+is negative. vntol of 1e-5 or 1e-6 and 1 GOhm from each inner node of MDO to VSS also took samples 1 and 3 past the
+point, but none of them removes the fold. vntol = 1e-6 is the setting that made the supply ramp slow, and 1e-5 was not
+timed. xmu = 0.4 stays in [spice] for every simulation. Without it only the cuts of idle and psrr below were run with
+the keepers.
+
+Runs with the keepers, 24 Dec 2026:
+
+| Run | Result |
+|---|---|
+| step at tt, nominal and samples 1 to 3 of the mismatch configuration, whole runs in signoff | No stop. Gains 1978.76 (nominal), 1979.87 and 1981.02 (samples 2 and 3). Sample 1 completes but gives no gain, since its start-up plateau still moves by 0.35 % over its last window (see "Start-up of a mismatched chain"). |
+| cuts to 30 us of idle, psrr and linearity at tt, ss_cold and ff_hot, and of idle samples 1 to 3 at tt | all reach 30 us, as they do without the keepers |
+| seeds 1 to 40 at tt, both source resistances, cut at 21 to 30 us | no stop in 80 runs, against 5 without the keepers |
+| idle and psrr at tt with the clock at 20 us and without xmu, cut at 25 us | both reach 25 us |
+| idle at tt, whole run, signoff's deck run by hand | offset -0.223 uV (-0.227 uV before), 266.23 uA in both |
+
+The nominal gain is that of f2948f3 (1978.756). Sample 2 read 1979.67 before: the four new devices take mismatch
+draws, so the devices after them in the netlist (the second fcm and the filter's capacitors) draw other values, and
+figures of earlier mismatch runs of the filter do not carry over sample by sample. With the keepers left in place but
+tied to VSS the same sample reads 1979.82, and its filter gain moves from 4.00003 to 4.00040, against 4.00042 with the
+keepers working.
+
+The keepers add no measurable time. The whole idle run at tt took 128664 Newton iterations at 33031 time points,
+against 131158 at 33111 before. Three pairs of these runs, each pair side by side, took 132 and 139, 243 and 243, and
+227 and 226 CPU-seconds before and after, which follows the load of the machine more than the circuit. The 30 us cuts
+above took 61.6 CPU-seconds in all before and 61.2 after.
 
 ## Offset with mismatch, sample by sample
 
