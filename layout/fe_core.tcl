@@ -9,7 +9,7 @@ set gap 0.8
 set margin 0.9
 
 # n-side nets take the right spine column, every other net the left one
-set right_nets {XN FBN CA2 CB2 T2 D2 BO2 SL2A SL2B ZB2 SN DN BN TN INN}
+set right_nets {XN FBN CA2 CB2 CG2 T2 D2 BO2 SL2A SL2B ZB2 SN DN BN TN INN}
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -317,24 +317,26 @@ set rows {
     {ring p VSS}
     {mos XMNB sky130_fd_pr__nfet_01v8 4 4 1 IB IB VSS}
     {mos XMNM sky130_fd_pr__nfet_01v8 20 4 1 PB IB VSS}
+    {mos XMNC1 sky130_fd_pr__nfet_01v8 2 4 1 CG1 IB VSS}
     {mos XMS2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 TP BST BP}
     {mos XMS4 sky130_fd_pr__nfet_01v8 0.42 0.15 1 TC BSTB BP}
     {mos XMX1A sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 INP P1 XP}
     {mos XMX1E sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 INP P2 XN}
-    {mos XML1A_0 sky130_fd_pr__nfet_01v8 7 7 2 D1 D1 SL1A}
-    {mos XML1B_0 sky130_fd_pr__nfet_01v8 7 7 2 BO1 D1 SL1B}
-    {mos XML1B_1 sky130_fd_pr__nfet_01v8 7 7 2 BO1 D1 SL1B}
-    {mos XML1A_1 sky130_fd_pr__nfet_01v8 7 7 2 D1 D1 SL1A}
+    {mos XML1A_0 sky130_fd_pr__nfet_01v8 10 7 2 D1 D1 SL1A}
+    {mos XML1B_0 sky130_fd_pr__nfet_01v8 10 7 2 BO1 D1 SL1B}
+    {mos XML1B_1 sky130_fd_pr__nfet_01v8 10 7 2 BO1 D1 SL1B}
+    {mos XML1A_1 sky130_fd_pr__nfet_01v8 10 7 2 D1 D1 SL1A}
     {mid}
-    {mos XML2A_1 sky130_fd_pr__nfet_01v8 7 7 2 D2 D2 SL2A}
-    {mos XML2B_1 sky130_fd_pr__nfet_01v8 7 7 2 BO2 D2 SL2B}
-    {mos XML2B_0 sky130_fd_pr__nfet_01v8 7 7 2 BO2 D2 SL2B}
-    {mos XML2A_0 sky130_fd_pr__nfet_01v8 7 7 2 D2 D2 SL2A}
+    {mos XML2A_1 sky130_fd_pr__nfet_01v8 10 7 2 D2 D2 SL2A}
+    {mos XML2B_1 sky130_fd_pr__nfet_01v8 10 7 2 BO2 D2 SL2B}
+    {mos XML2B_0 sky130_fd_pr__nfet_01v8 10 7 2 BO2 D2 SL2B}
+    {mos XML2A_0 sky130_fd_pr__nfet_01v8 10 7 2 D2 D2 SL2A}
     {mos XMX1G sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 INN P2 XP}
     {mos XMX1C sky130_fd_pr__nfet_01v8_lvt 2 0.15 1 INN P1 XN}
     {mos XMS8 sky130_fd_pr__nfet_01v8 0.42 0.15 1 TC BSTB BN}
     {mos XMS6 sky130_fd_pr__nfet_01v8 0.42 0.15 1 TN BST BN}
     {mos XMI2 sky130_fd_pr__nfet_01v8 0.42 0.15 1 BSTB BST VSS}
+    {mos XMNC2 sky130_fd_pr__nfet_01v8 2 4 1 CG2 IB VSS}
     {end}
   }
   {
@@ -343,16 +345,18 @@ set rows {
     {mos XMB1_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB1 FBP T1}
     {mos XMB1_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB1 FBP T1}
     {mos XMA1_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA1 XP T1}
-    {mos XMC1A_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 D1 IB CA1}
-    {mos XMC1B_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 BO1 IB CB1}
-    {mos XMC1B_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 BO1 IB CB1}
-    {mos XMC1A_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 D1 IB CA1}
+    {mos XMC1A_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D1 CG1 CA1}
+    {mos XMC1B_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO1 CG1 CB1}
+    {mos XMC1B_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO1 CG1 CB1}
+    {mos XMC1A_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D1 CG1 CA1}
+    {mos XMCD1 sky130_fd_pr__pfet_01v8_lvt 1 2 1 CG1 CG1 T1}
     {end} {space 1} {mid} {space 1}
     {ring n T2}
-    {mos XMC2A_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 D2 IB CA2}
-    {mos XMC2B_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 BO2 IB CB2}
-    {mos XMC2B_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 BO2 IB CB2}
-    {mos XMC2A_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 5 D2 IB CA2}
+    {mos XMCD2 sky130_fd_pr__pfet_01v8_lvt 1 2 1 CG2 CG2 T2}
+    {mos XMC2A_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D2 CG2 CA2}
+    {mos XMC2B_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO2 CG2 CB2}
+    {mos XMC2B_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO2 CG2 CB2}
+    {mos XMC2A_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D2 CG2 CA2}
     {mos XMA2_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA2 XN T2}
     {mos XMB2_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB2 FBN T2}
     {mos XMB2_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB2 FBN T2}

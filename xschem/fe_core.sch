@@ -99,23 +99,23 @@ C {lab_pin.sym} 820 -430 0 1 {name=l69 lab=T2}
 C {lab_pin.sym} 780 -400 0 0 {name=l70 lab=FBN}
 C {lab_pin.sym} 820 -370 0 1 {name=l71 lab=CB2}
 C {lab_pin.sym} 820 -400 0 1 {name=l72 lab=T2}
-T {nmos loads 196 um2 for flicker, w/l 4 keeps vdsat near 0.12 V, 4 kohm degeneration takes 45 mV and cuts their noise and gds; larger loads put the mirror pole under the common-mode crossing} -100 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=28 L=7 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {nmos loads 280 um2 for flicker, w/l 5.7 keeps vdsat near 0.1 V at ss_cold, where the follower leaves them about 0.19 V; 4 kohm degeneration takes 45 mV and cuts their noise and gds; larger loads put the mirror pole under the common-mode crossing} -100 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=40 L=7 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l73 lab=D1}
 C {lab_pin.sym} -20 -100 0 0 {name=l74 lab=D1}
 C {lab_pin.sym} 20 -70 0 1 {name=l75 lab=SL1A}
 C {lab_pin.sym} 20 -100 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=ML1B W=28 L=7 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=ML1B W=40 L=7 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l77 lab=BO1}
 C {lab_pin.sym} 180 -100 0 0 {name=l78 lab=D1}
 C {lab_pin.sym} 220 -70 0 1 {name=l79 lab=SL1B}
 C {lab_pin.sym} 220 -100 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=ML2A W=28 L=7 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=ML2A W=40 L=7 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l81 lab=D2}
 C {lab_pin.sym} 580 -100 0 0 {name=l82 lab=D2}
 C {lab_pin.sym} 620 -70 0 1 {name=l83 lab=SL2A}
 C {lab_pin.sym} 620 -100 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=ML2B W=28 L=7 nf=4 mult=1 ad=4.06 as=6.09 pd=29.16 ps=43.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=ML2B W=40 L=7 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l85 lab=BO2}
 C {lab_pin.sym} 780 -100 0 0 {name=l86 lab=D2}
 C {lab_pin.sym} 820 -70 0 1 {name=l87 lab=SL2B}
@@ -221,27 +221,47 @@ C {lab_pin.sym} 1220 570 0 1 {name=l149 lab=BSTB}
 C {lab_pin.sym} 1180 600 0 0 {name=l150 lab=BST}
 C {lab_pin.sym} 1220 630 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l152 lab=VSS}
-T {pair cascodes: gate on the 0.66 V bias diode, which tracks the tail over corners and leaves the pairs about 0.2 V} 1200 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MC1A W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair cascodes at L = 1 for gain; each gate hangs from its own tail through a narrow lvt diode at 1 uA, which takes up the cascode's vgs and holds the pair's vds at 0.15 to 0.21 V whatever the input common mode} 1200 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MC1A W=100 L=1 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -370 0 1 {name=l301 lab=D1}
-C {lab_pin.sym} 1180 -400 0 0 {name=l302 lab=IB}
+C {lab_pin.sym} 1180 -400 0 0 {name=l302 lab=CG1}
 C {lab_pin.sym} 1220 -430 0 1 {name=l303 lab=CA1}
 C {lab_pin.sym} 1220 -400 0 1 {name=l304 lab=T1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MC1B W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=MC1B W=100 L=1 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -370 0 1 {name=l305 lab=BO1}
-C {lab_pin.sym} 1380 -400 0 0 {name=l306 lab=IB}
+C {lab_pin.sym} 1380 -400 0 0 {name=l306 lab=CG1}
 C {lab_pin.sym} 1420 -430 0 1 {name=l307 lab=CB1}
 C {lab_pin.sym} 1420 -400 0 1 {name=l308 lab=T1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=MC2A W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=MC2A W=100 L=1 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -370 0 1 {name=l309 lab=D2}
-C {lab_pin.sym} 1580 -400 0 0 {name=l310 lab=IB}
+C {lab_pin.sym} 1580 -400 0 0 {name=l310 lab=CG2}
 C {lab_pin.sym} 1620 -430 0 1 {name=l311 lab=CA2}
 C {lab_pin.sym} 1620 -400 0 1 {name=l312 lab=T2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MC2B W=100 L=0.5 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=MC2B W=100 L=1 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -370 0 1 {name=l313 lab=BO2}
-C {lab_pin.sym} 1780 -400 0 0 {name=l314 lab=IB}
+C {lab_pin.sym} 1780 -400 0 0 {name=l314 lab=CG2}
 C {lab_pin.sym} 1820 -430 0 1 {name=l315 lab=CB2}
 C {lab_pin.sym} 1820 -400 0 1 {name=l316 lab=T2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=MCD1 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -370 0 1 {name=l342 lab=CG1}
+C {lab_pin.sym} 1980 -400 0 0 {name=l343 lab=CG1}
+C {lab_pin.sym} 2020 -430 0 1 {name=l344 lab=T1}
+C {lab_pin.sym} 2020 -400 0 1 {name=l345 lab=T1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=MCD2 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 -370 0 1 {name=l346 lab=CG2}
+C {lab_pin.sym} 2180 -400 0 0 {name=l347 lab=CG2}
+C {lab_pin.sym} 2220 -430 0 1 {name=l348 lab=T2}
+C {lab_pin.sym} 2220 -400 0 1 {name=l349 lab=T2}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MNC1 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -280 0 1 {name=l350 lab=CG1}
+C {lab_pin.sym} 1980 -250 0 0 {name=l351 lab=IB}
+C {lab_pin.sym} 2020 -220 0 1 {name=l352 lab=VSS}
+C {lab_pin.sym} 2020 -250 0 1 {name=l353 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -250 0 0 {name=MNC2 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -280 0 1 {name=l354 lab=CG2}
+C {lab_pin.sym} 2180 -250 0 0 {name=l355 lab=IB}
+C {lab_pin.sym} 2220 -220 0 1 {name=l356 lab=VSS}
+C {lab_pin.sym} 2220 -250 0 1 {name=l357 lab=VSS}
 T {buffer compensation: 1 pF sets the dominant pole, 13 kohm adds a zero near 12 MHz that keeps the common-mode loop of both buffers stable} 1200 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CO1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 1 {name=l317 lab=BO1}

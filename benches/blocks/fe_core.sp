@@ -47,6 +47,10 @@ save v(sp) v(sn) v(inp) v(cmi) i(vbufp) i(vbufn)
 + @m.xdut.xml2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xml2b.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xmcd1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmcd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xmcd2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmcd2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xmnc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnc2.msky130_fd_pr__nfet_01v8[vdsat]
 
 dc vcmi 0.6 1.0 0.01
 
@@ -68,10 +72,14 @@ let m_ml2a = 1e3*(abs(@m.xdut.xml2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut
 let m_ml2b = 1e3*(abs(@m.xdut.xml2b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xml2b.msky130_fd_pr__nfet_01v8[vdsat]))
 let m_mf1 = 1e3*(abs(@m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m_mf2 = 1e3*(abs(@m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m_mcd1 = 1e3*(abs(@m.xdut.xmcd1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m_mcd2 = 1e3*(abs(@m.xdut.xmcd2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcd2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let m_mnc1 = 1e3*(abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_mnc2 = 1e3*(abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_01v8[vdsat]))
 
 * worst device at each input common mode, and the buffer's tracking error
 let worst = m_mt1
-foreach name m_mt2 m_mft m_ma1 m_mb1 m_ma2 m_mb2 m_mc1a m_mc1b m_mc2a m_mc2b m_ml1a m_ml1b m_ml2a m_ml2b m_mf1 m_mf2
+foreach name m_mt2 m_mft m_ma1 m_mb1 m_ma2 m_mb2 m_mc1a m_mc1b m_mc2a m_mc2b m_ml1a m_ml1b m_ml2a m_ml2b m_mf1 m_mf2 m_mcd1 m_mcd2 m_mnc1 m_mnc2
   let worst = (worst + $name - abs(worst - $name))/2
 end
 let track = abs((v(sp) - v(sn))/(v(inp) - v(cmi))/2 - 1)
@@ -139,7 +147,12 @@ let ml2a_mv = m_ml2a[centre]
 let ml2b_mv = m_ml2b[centre]
 let mf1_mv = m_mf1[centre]
 let mf2_mv = m_mf2[centre]
+let mcd1_mv = m_mcd1[centre]
+let mcd2_mv = m_mcd2[centre]
+let mnc1_mv = m_mnc1[centre]
+let mnc2_mv = m_mnc2[centre]
 print mt1_mv mt2_mv mft_mv ma1_mv mb1_mv ma2_mv mb2_mv mc1a_mv mc1b_mv mc2a_mv mc2b_mv ml1a_mv ml1b_mv ml2a_mv ml2b_mv mf1_mv mf2_mv
+print mcd1_mv mcd2_mv mnc1_mv mnc2_mv
 * differential loop gain of both buffers at vcmi = 0.85 V, T = (vx - ix)/(1 - vx + ix), summing nodes held
 alter @vbufp[acmag] = 1
 alter @vbufn[acmag] = 1

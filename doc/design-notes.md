@@ -31,6 +31,69 @@ At ss_cold the load output resistance is limited by its small Vds, and at ff_hot
 90 mV. Longer cascodes (W200 L1) or larger loads cut the common-mode margin to 44 to 54 degrees. blk_fe prints the
 differential loop gain as buf_dc_db, buf_fch_db and buf_ugf_mhz.
 
+The differential loop gain is the amplifier's gain, gm of the pair times the resistance at BO, times the follower's
+transfer into R1/2. The transfer is 0.27, 0.32 and 0.23 at tt, ss_cold and ff_hot, and it is set by I0 and R1, which
+were left alone. From the operating point of blk_fe (ideal 2 uA bias) the resistance at BO splits as follows:
+
+| Corner | Cascoded pair side | Degenerated load | Limit |
+|---|---|---|---|
+| tt | 3.6 MOhm | 3.7 MOhm | both |
+| ss_cold | 3.9 MOhm | 0.8 MOhm | the follower's Vgs of 0.61 V leaves the load 0.19 V, 80 mV over its Vdsat, where its gds is five times that at tt |
+| ff_hot | 1.9 MOhm | 4.7 MOhm | the follower's Vgs of 0.17 V leaves the pair and the cascode together 0.41 V from tail to BO, and the L = 0.5 cascode at 0.18 V has a gm/gds of 9 |
+
+The follower's Vgs moves by 0.44 V over the corners, so any fixed cascode bias leaves one of the two stacks short. A
+cascode gate swept by an ideal source raised the amplifier's gain by at most 1.4 dB (at tt) and not at all at ss_cold
+and ff_hot.
+
+Pairs of W400 L2 (the same W/L, four times the area), tried together with W40 L5 loads, raised buf_dc_db by 1.6 to
+3.8 dB in blk_fe on the schematic. In the loops bench, however, the common-mode margin fell to 22 degrees, the
+differential unity-gain frequency by a quarter to a third and the common-mode one by a third to a half. The larger gate
+capacitance ties XP to the tail through the 75 kOhm source: with the common-mode loop driven at tt, XP moved with 0.59
+of the tail's swing at 1 MHz, against 0.20 with the W200 L1 pairs. blk_fe drives the inputs from ideal sources and does
+not show this.
+
+Fix: the cascodes are W100 L1 instead of L0.5, and each buffer's cascode gate (CG1, CG2) hangs from its own tail through
+an lvt diode of W1 L2 (MCD1, MCD2) fed by a 1 uA sink (MNC1, MNC2, W2 L4 from IB). The diode's Vgs exceeds the cascode's
+by the pair's Vds, so the longer cascode's larger Vgs is taken up and the pair keeps 0.19, 0.15 and 0.21 V at tt,
+ss_cold and ff_hot (blk_fe). Over an input common mode of 0.70 to 1.00 V the pair's Vds stays within 0.190 to 0.192 V at
+tt (blk_fe conditions on the extracted core), where it ran from 0.10 to 0.33 V before. The sink current comes out of the
+tail, so each pair carries about 4 % less and the supply current is unchanged.
+
+The loads became W40 L7 (280 um2, W/L 5.7), whose Vdsat of 0.096 V at ss_cold gives them more margin there. On the
+schematic, W40 L5 loads of the present area gave a further 0.5 dB in blk_fe at ss_cold but lost about 1 dB at tt and
+ff_hot in the chain. There the reference runs the buffers at 7.5 uA at ss_cold and the load keeps 0.23 V, so it is less
+squeezed than in blk_fe. The diode also tracks the cascode less well at that current, and the pair keeps 0.14 V at
+ss_cold in the chain.
+
+The pair's drains now follow the input, which bootstraps the pair's gate-to-drain capacitance. At fch CA1 moves with
+0.97 of XP's swing, against 0.16 before. Cp fell by about 27 fF, and the boost now overcompensates slightly (gain_loss
+-0.015 % at tt). The drawn core grew from 40012 to 45272 um2.
+
+Runs of 24 Dec 2026 on the extracted core, before at commit 9f428a4 and after with this change. The loops bench does not
+print the differential loop gain at DC, which is read here as the return ratio at its lowest frequency in
+loops_buf_dm.dat. Cp is the boost bench's .ac at fch (boost off) run on its own, without the transients.
+
+| Figure (bench) | Before tt | ss_cold | ff_hot | After tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| buf_dc_db (blk_fe) | 38.82 | 32.51 | 34.07 | 41.41 | 35.59 | 36.83 |
+| buf_fch_db (blk_fe) | 34.52 | 31.34 | 31.38 | 34.92 | 33.26 | 32.32 |
+| buf_ugf_mhz (blk_fe) | 5.15 | 5.98 | 4.14 | 4.68 | 5.40 | 3.80 |
+| track_085_pct (blk_fe) | 1.40 | 2.99 | 1.94 | 0.86 | 1.65 | 1.37 |
+| differential loop gain at DC, dB (loops) | 38.70 | 35.29 | 36.54 | 41.19 | 36.34 | 39.53 |
+| buf_pm_deg (loops) | 78.9 | 73.1 | 78.0 | 76.0 | 79.0 | 73.4 |
+| buf_pm_deg (core_loops) | 88.0 | 90.7 | 85.0 | 84.3 | 87.2 | 81.5 |
+| en_nv, nV/rtHz (noise) | 27.79 | 26.63 | 28.44 | 28.32 | 27.11 | 29.00 |
+| Cp, pF | 0.164 | 0.165 | 0.164 | 0.137 | 0.140 | 0.136 |
+| window_low_mv (blk_fe) | 170 | 70 | 190 | 250 | 90 | 140 |
+| window_high_mv (blk_fe) | 150 | 90 | 110 | 150 | 90 | 150 |
+| margin_085_mv (blk_fe) | 134 | 80 | 94 | 122 | 92 | 102 |
+
+stage1_static on 10 samples at tt gives a core offset of 3 sigma = 5.94 mV before and 4.20 mV after. The new devices
+take mismatch draws, so the samples do not correspond one to one. After the change, idle at tt gives 266.23 uA and an
+offset of -0.74 uV, and step at tt gives a chain gain of 1990.1 (first stage 498.16, gain0 1989.8, gain_loss -0.015 %)
+against 1978.76 with the keepers (section "Time-step stops while the filter starts"). The plan's 52 dB is still not
+reached, and ss_cold stays the weakest corner in the chain.
+
 ## Feedback pair tails shunted R2
 
 The first-stage gain was 446 at tt and 286 at ss_cold in a static .op of cfia, against 500.
