@@ -174,10 +174,11 @@ Review of the first circuit
        by about 3 % over the corners and 1 % per 100 mV of thermopile common mode.
      - medium
      - A local loop at each R2 end, so the transfer no longer rests on the followers' gm.
-     - fb_transfer at every corner; step at every corner. blk_fe prints the buffer loop gain (buf_dc_db), which
-       still has 35 to 39 dB against the plan's 52 dB. ``make common-mode`` (doc/records/common-mode.txt, commit
-       b9dfa15) gave 1964.1 at 0.80 V and 1984.7 at 0.90 V at tt, so the gain still moves by 1.0 % per 100 mV of
-       thermopile common mode. That share rests on the buffer loops and stays open with them.
+     - fb_transfer at every corner; step at every corner. blk_fe prints the buffer loop gain (buf_dc_db), which has 35.6
+       to 41.4 dB on the extracted core since the pair cascodes hang from their own tails (commit 3bb083b), against the
+       plan's 52 dB. ``make common-mode`` (doc/records/common-mode.txt) gave 1988.8 at 0.80 V and 1990.9 at 0.90 V at tt
+       at that commit, 0.11 % per 100 mV of thermopile common mode, where commit b9dfa15 gave 1964.1 and 1984.7, 1.0 %
+       per 100 mV. The buffer loops stay short of the plan.
    * - 18
      - The clock divider keeps its state in dynamic latches and loses it in about 90 us at ff_hot with CLK stopped.
      - medium

@@ -94,6 +94,11 @@ offset of -0.74 uV, and step at tt gives a chain gain of 1990.1 (first stage 498
 against 1978.76 with the keepers (section "Time-step stops while the filter starts"). The plan's 52 dB is still not
 reached, and ss_cold stays the weakest corner in the chain.
 
+The chain gain now depends much less on the thermopile common mode. `make common-mode` at commit 3bb083b
+(doc/records/common-mode.txt, step at tt) gives 1988.8 at 0.80 V and 1990.9 at 0.90 V, 0.11 % per 100 mV, where commit
+b9dfa15 gave 1964.1 and 1984.7, 1.0 % per 100 mV. Before, the pair's Vds, and with it its gds and the loop gain,
+followed the input common mode.
+
 ## Feedback pair tails shunted R2
 
 The first-stage gain was 446 at tt and 286 at ss_cold in a static .op of cfia, against 500.
