@@ -32,32 +32,32 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 
 ## Results
 
-Figures from the CI run of commit 620ca75 (`.ci/run` on a clean clone, 24 Dec 2026). fe_core is simulated from the
-extraction of its drawn layout (DRC and LVS clean, 40012 um2), and every other cell from its schematic; signoff's own
+Figures from the CI run of commit 1bcc16a (`.ci/run` on a clean clone, 24 Dec 2026). fe_core is simulated from the
+extraction of its drawn layout (DRC and LVS clean, 45272 um2), and every other cell from its schematic; signoff's own
 table calls the chain "the schematic" for that reason. Rows with mismatch give the range over their samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain (V/V) | 1900 to 2060 | 1978.8 | 1958.5 | 1976.3 | met |
-| gain_loss (%) | -1 to 1 | 0.064 | 0.049 | 0.086 | met |
-| offset (uV) | -25 to 25 | -0.23 | 0.27 | -0.34 | met |
-| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -11.5 to 6.6 | | | open: sample 1 not settled |
-| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | 1.4 to 15.6 | 0.4 to 2.7 | open: ff_hot sample 1 not settled |
-| noise (nV/rtHz) | 40 | 27.8 | 26.6 | 28.4 | met (stretch 25 missed) |
-| psrr (uV) | 20 | 0.85 | 0.77 | 0.88 | met |
-| psrr_mismatch, 3 samples (uV) | 20 | 2.4 to 4.0 | 3.7 to 7.1 | 1.6 to 3.0 | open: ss_cold sample 1 not settled |
-| linearity (%) | 1 | 0.048 | 0.018 | 0.042 | met |
+| gain (V/V) | 1900 to 2060 | 1990.1 | 1969.9 | 1987.9 | met |
+| gain_loss (%) | -1 to 1 | -0.015 | -0.025 | 0.002 | met |
+| offset (uV) | -25 to 25 | -0.74 | -0.35 | -0.82 | met |
+| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -5.1 to 7.8 | | | met |
+| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | 2.5 to 4.9 | -5.4 to 3.9 | open: ff_hot sample 3 not settled |
+| noise (nV/rtHz) | 40 | 28.3 | 27.1 | 29.0 | met (stretch 25 missed) |
+| psrr (uV) | 20 | 0.82 | 0.78 | 0.86 | met |
+| psrr_mismatch, 3 samples (uV) | 20 | 3.95 to 9.48 | 8.41 to 20.48 | 1.69 to 4.54 | missed at ss_cold sample 1 |
+| linearity (%) | 1 | 0.048 | 0.017 | 0.042 | met |
 | supply current (uA) | 400 | 266 | | | met |
-| pm_buffer (deg) | 55 | 78.9 | 73.1 | 78.0 | met |
+| pm_buffer (deg) | 55 | 76.0 | 79.0 | 73.4 | met |
 | pm_main (deg) | 55 | 90.0 | 90.0 | 90.0 | met |
 | pm_cmfb (deg) | 55 | 72.7 | 78.5 | 66.8 | met |
 | pm_filter_cm (deg) | 55 | 64.5 | 64.1 | 66.1 | met |
-| boost_loop | 0.5 | 0.0026 | 0.0030 | 0.0024 | met |
+| boost_loop | 0.5 | 0.0027 | 0.0030 | 0.0025 | met |
 | ref_start (uA) | 0.5 | 1.95 | 1.41 | 2.61 | met |
-| core_buffer_pm, drawn core alone (deg) | 55 | 88.0 | 90.7 | 85.0 | met |
+| core_buffer_pm, drawn core alone (deg) | 55 | 84.3 | 87.2 | 81.5 | met |
 | main_loop_dc (dB) | 46 | 80.7 | 80.1 | 66.9 | met |
 | fb_transfer (%) | -0.5 to 0.5 | -0.17 | -0.08 | -0.19 | met |
-| core_offset, 10 samples, 3 sigma (mV) | 2.5 | 5.9 | | | open |
+| core_offset, 10 samples, 3 sigma (mV) | 2.5 | 4.2 | | | open |
 
 The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since
 ngspice has no periodic noise analysis. Rows that are not met, and parts that are not built yet (the real-number
