@@ -69,18 +69,18 @@ C {lab_pin.sym} 20 -1030 0 1 {name=l44 lab=SP}
 C {lab_pin.sym} -20 -1000 0 0 {name=l45 lab=IB}
 C {lab_pin.sym} 20 -970 0 1 {name=l46 lab=XSP}
 C {lab_pin.sym} 20 -1000 0 1 {name=l47 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=RSP[11:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 -1030 0 1 {name=l48 lab=XSP,RSP[1],RSP[2],XSP,RSP[3],RSP[4],XSP,RSP[5],RSP[6],XSP,RSP[7],RSP[8]}
-C {lab_pin.sym} 200 -970 0 1 {name=l49 lab=RSP[1],RSP[2],VSS,RSP[3],RSP[4],VSS,RSP[5],RSP[6],VSS,RSP[7],RSP[8],VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 -1000 0 0 {name=RSP[47:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -1030 0 1 {name=l48 lab=XSP,RSP[1],RSP[2],RSP[3],RSP[4],RSP[5],XSP,RSP[6],RSP[7],RSP[8],RSP[9],RSP[10],XSP,RSP[11],RSP[12],RSP[13],RSP[14],RSP[15],XSP,RSP[16],RSP[17],RSP[18],RSP[19],RSP[20],XSP,RSP[21],RSP[22],RSP[23],RSP[24],RSP[25],XSP,RSP[26],RSP[27],RSP[28],RSP[29],RSP[30],XSP,RSP[31],RSP[32],RSP[33],RSP[34],RSP[35],XSP,RSP[36],RSP[37],RSP[38],RSP[39],RSP[40]}
+C {lab_pin.sym} 200 -970 0 1 {name=l49 lab=RSP[1],RSP[2],RSP[3],RSP[4],RSP[5],VSS,RSP[6],RSP[7],RSP[8],RSP[9],RSP[10],VSS,RSP[11],RSP[12],RSP[13],RSP[14],RSP[15],VSS,RSP[16],RSP[17],RSP[18],RSP[19],RSP[20],VSS,RSP[21],RSP[22],RSP[23],RSP[24],RSP[25],VSS,RSP[26],RSP[27],RSP[28],RSP[29],RSP[30],VSS,RSP[31],RSP[32],RSP[33],RSP[34],RSP[35],VSS,RSP[36],RSP[37],RSP[38],RSP[39],RSP[40],VSS}
 C {lab_pin.sym} 180 -1000 0 0 {name=l50 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -1000 0 0 {name=MSN W=192 L=4 nf=19 mult=1 ad=26.3747 as=29.3053 pd=187.115 ps=207.905 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -1030 0 1 {name=l51 lab=SN}
 C {lab_pin.sym} 380 -1000 0 0 {name=l52 lab=IB}
 C {lab_pin.sym} 420 -970 0 1 {name=l53 lab=XSN}
 C {lab_pin.sym} 420 -1000 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 -1000 0 0 {name=RSN[11:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -1030 0 1 {name=l55 lab=XSN,RSN[1],RSN[2],XSN,RSN[3],RSN[4],XSN,RSN[5],RSN[6],XSN,RSN[7],RSN[8]}
-C {lab_pin.sym} 600 -970 0 1 {name=l56 lab=RSN[1],RSN[2],VSS,RSN[3],RSN[4],VSS,RSN[5],RSN[6],VSS,RSN[7],RSN[8],VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 -1000 0 0 {name=RSN[47:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -1030 0 1 {name=l55 lab=XSN,RSN[1],RSN[2],RSN[3],RSN[4],RSN[5],XSN,RSN[6],RSN[7],RSN[8],RSN[9],RSN[10],XSN,RSN[11],RSN[12],RSN[13],RSN[14],RSN[15],XSN,RSN[16],RSN[17],RSN[18],RSN[19],RSN[20],XSN,RSN[21],RSN[22],RSN[23],RSN[24],RSN[25],XSN,RSN[26],RSN[27],RSN[28],RSN[29],RSN[30],XSN,RSN[31],RSN[32],RSN[33],RSN[34],RSN[35],XSN,RSN[36],RSN[37],RSN[38],RSN[39],RSN[40]}
+C {lab_pin.sym} 600 -970 0 1 {name=l56 lab=RSN[1],RSN[2],RSN[3],RSN[4],RSN[5],VSS,RSN[6],RSN[7],RSN[8],RSN[9],RSN[10],VSS,RSN[11],RSN[12],RSN[13],RSN[14],RSN[15],VSS,RSN[16],RSN[17],RSN[18],RSN[19],RSN[20],VSS,RSN[21],RSN[22],RSN[23],RSN[24],RSN[25],VSS,RSN[26],RSN[27],RSN[28],RSN[29],RSN[30],VSS,RSN[31],RSN[32],RSN[33],RSN[34],RSN[35],VSS,RSN[36],RSN[37],RSN[38],RSN[39],RSN[40],VSS}
 C {lab_pin.sym} 580 -1000 0 0 {name=l57 lab=VSS}
 T {1:4 split, so N = 5 in GBW = 1/(pi N R1 Cc) with R1 = 2 kohm; resistors set the ratio} 800 -1160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -1000 0 0 {name=MAP W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -97,9 +97,9 @@ C {lab_pin.sym} 1220 -1030 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l66 lab=VCN1}
 C {lab_pin.sym} 1220 -970 0 1 {name=l67 lab=XDP}
 C {lab_pin.sym} 1220 -1000 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1400 -1000 0 0 {name=RDP[2:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 -1030 0 1 {name=l69 lab=XDP,RDP[1],RDP[2]}
-C {lab_pin.sym} 1400 -970 0 1 {name=l70 lab=RDP[1],RDP[2],SP}
+C {sky130_fd_pr/res_high_po.sym} 1400 -1000 0 0 {name=RDP[11:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -1030 0 1 {name=l69 lab=XDP,RDP[1],RDP[2],RDP[3],RDP[4],RDP[5],XDP,RDP[6],RDP[7],RDP[8],RDP[9],RDP[10]}
+C {lab_pin.sym} 1400 -970 0 1 {name=l70 lab=RDP[1],RDP[2],RDP[3],RDP[4],RDP[5],SP,RDP[6],RDP[7],RDP[8],RDP[9],RDP[10],SP}
 C {lab_pin.sym} 1380 -1000 0 0 {name=l71 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -1000 0 0 {name=MAN W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -1030 0 1 {name=l72 lab=AN}
@@ -115,9 +115,9 @@ C {lab_pin.sym} 2020 -1030 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1980 -1000 0 0 {name=l80 lab=VCN1}
 C {lab_pin.sym} 2020 -970 0 1 {name=l81 lab=XDN}
 C {lab_pin.sym} 2020 -1000 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2200 -1000 0 0 {name=RDN[2:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 -1030 0 1 {name=l83 lab=XDN,RDN[1],RDN[2]}
-C {lab_pin.sym} 2200 -970 0 1 {name=l84 lab=RDN[1],RDN[2],SN}
+C {sky130_fd_pr/res_high_po.sym} 2200 -1000 0 0 {name=RDN[11:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 -1030 0 1 {name=l83 lab=XDN,RDN[1],RDN[2],RDN[3],RDN[4],RDN[5],XDN,RDN[6],RDN[7],RDN[8],RDN[9],RDN[10]}
+C {lab_pin.sym} 2200 -970 0 1 {name=l84 lab=RDN[1],RDN[2],RDN[3],RDN[4],RDN[5],SN,RDN[6],RDN[7],RDN[8],RDN[9],RDN[10],SN}
 C {lab_pin.sym} 2180 -1000 0 0 {name=l85 lab=VSS}
 T {X2: demodulates the signal current at the split outputs} -100 -860 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -700 0 0 {name=MX2A W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

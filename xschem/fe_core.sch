@@ -78,28 +78,28 @@ C {lab_pin.sym} 1020 -730 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 980 -700 0 0 {name=l54 lab=PB}
 C {lab_pin.sym} 1020 -670 0 1 {name=l55 lab=RC}
 C {lab_pin.sym} 1020 -700 0 1 {name=l56 lab=VDD}
-T {buffer pairs: 200 um2 for offset and flicker, w/l 200 for weak inversion and headroom, wells on the tails} -100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA1 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {buffer pairs: 800 um2 each for the core offset (lvt 10.5 mV um, four devices add), w/l 800 for weak inversion and headroom, wells on the tails; their gate capacitance on the source resistance sets the margin of the buffer loops} -100 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA1 W=800 L=1 nf=80 mult=1 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l57 lab=T1}
 C {lab_pin.sym} -20 -400 0 0 {name=l58 lab=XP}
 C {lab_pin.sym} 20 -370 0 1 {name=l59 lab=CA1}
 C {lab_pin.sym} 20 -400 0 1 {name=l60 lab=T1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB1 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB1 W=800 L=1 nf=80 mult=1 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l61 lab=T1}
 C {lab_pin.sym} 180 -400 0 0 {name=l62 lab=FBP}
 C {lab_pin.sym} 220 -370 0 1 {name=l63 lab=CB1}
 C {lab_pin.sym} 220 -400 0 1 {name=l64 lab=T1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MA2 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MA2 W=800 L=1 nf=80 mult=1 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l65 lab=T2}
 C {lab_pin.sym} 580 -400 0 0 {name=l66 lab=XN}
 C {lab_pin.sym} 620 -370 0 1 {name=l67 lab=CA2}
 C {lab_pin.sym} 620 -400 0 1 {name=l68 lab=T2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MB2 W=200 L=1 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MB2 W=800 L=1 nf=80 mult=1 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l69 lab=T2}
 C {lab_pin.sym} 780 -400 0 0 {name=l70 lab=FBN}
 C {lab_pin.sym} 820 -370 0 1 {name=l71 lab=CB2}
 C {lab_pin.sym} 820 -400 0 1 {name=l72 lab=T2}
-T {nmos loads 280 um2 for flicker, w/l 5.7 keeps vdsat near 0.1 V at ss_cold, where the follower leaves them about 0.19 V; 4 kohm degeneration takes 45 mV and cuts their noise and gds; larger loads put the mirror pole under the common-mode crossing} -100 -260 0 0 0.3 0.3 {}
+T {nmos loads 280 um2 for flicker, w/l 5.7 keeps vdsat near 0.1 V at ss_cold, where the follower leaves them about 0.19 V; 4 kohm degeneration of 16 units for matching (two stages of four parallel pairs) takes 45 mV and cuts their noise and gds; larger loads put the mirror pole under the common-mode crossing} -100 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=ML1A W=40 L=7 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l73 lab=D1}
 C {lab_pin.sym} -20 -100 0 0 {name=l74 lab=D1}
@@ -120,21 +120,21 @@ C {lab_pin.sym} 820 -130 0 1 {name=l85 lab=BO2}
 C {lab_pin.sym} 780 -100 0 0 {name=l86 lab=D2}
 C {lab_pin.sym} 820 -70 0 1 {name=l87 lab=SL2B}
 C {lab_pin.sym} 820 -100 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 -10 0 0 {name=RL1A W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -40 0 1 {name=l330 lab=SL1A}
-C {lab_pin.sym} 0 20 0 1 {name=l331 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 -10 0 0 {name=RL1A[15:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -40 0 1 {name=l330 lab=RL1AJ[0],RL1AJ[0],RL1AJ[1],RL1AJ[1],RL1AJ[2],RL1AJ[2],RL1AJ[3],RL1AJ[3],RL1AJ[4],RL1AJ[4],RL1AJ[5],RL1AJ[5],RL1AJ[6],RL1AJ[6],RL1AJ[7],RL1AJ[7]}
+C {lab_pin.sym} 0 20 0 1 {name=l331 lab=VSS,RL1AM,VSS,RL1AM,VSS,RL1AM,VSS,RL1AM,RL1AM,SL1A,RL1AM,SL1A,RL1AM,SL1A,RL1AM,SL1A}
 C {lab_pin.sym} -20 -10 0 0 {name=l332 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 -10 0 0 {name=RL1B W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 -40 0 1 {name=l333 lab=SL1B}
-C {lab_pin.sym} 200 20 0 1 {name=l334 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 200 -10 0 0 {name=RL1B[15:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -40 0 1 {name=l333 lab=RL1BJ[0],RL1BJ[0],RL1BJ[1],RL1BJ[1],RL1BJ[2],RL1BJ[2],RL1BJ[3],RL1BJ[3],RL1BJ[4],RL1BJ[4],RL1BJ[5],RL1BJ[5],RL1BJ[6],RL1BJ[6],RL1BJ[7],RL1BJ[7]}
+C {lab_pin.sym} 200 20 0 1 {name=l334 lab=VSS,RL1BM,VSS,RL1BM,VSS,RL1BM,VSS,RL1BM,RL1BM,SL1B,RL1BM,SL1B,RL1BM,SL1B,RL1BM,SL1B}
 C {lab_pin.sym} 180 -10 0 0 {name=l335 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 -10 0 0 {name=RL2A W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -40 0 1 {name=l336 lab=SL2A}
-C {lab_pin.sym} 600 20 0 1 {name=l337 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 -10 0 0 {name=RL2A[15:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -40 0 1 {name=l336 lab=RL2AJ[0],RL2AJ[0],RL2AJ[1],RL2AJ[1],RL2AJ[2],RL2AJ[2],RL2AJ[3],RL2AJ[3],RL2AJ[4],RL2AJ[4],RL2AJ[5],RL2AJ[5],RL2AJ[6],RL2AJ[6],RL2AJ[7],RL2AJ[7]}
+C {lab_pin.sym} 600 20 0 1 {name=l337 lab=VSS,RL2AM,VSS,RL2AM,VSS,RL2AM,VSS,RL2AM,RL2AM,SL2A,RL2AM,SL2A,RL2AM,SL2A,RL2AM,SL2A}
 C {lab_pin.sym} 580 -10 0 0 {name=l338 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 -10 0 0 {name=RL2B W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -40 0 1 {name=l339 lab=SL2B}
-C {lab_pin.sym} 800 20 0 1 {name=l340 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 -10 0 0 {name=RL2B[15:0] W=0.5 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 -40 0 1 {name=l339 lab=RL2BJ[0],RL2BJ[0],RL2BJ[1],RL2BJ[1],RL2BJ[2],RL2BJ[2],RL2BJ[3],RL2BJ[3],RL2BJ[4],RL2BJ[4],RL2BJ[5],RL2BJ[5],RL2BJ[6],RL2BJ[6],RL2BJ[7],RL2BJ[7]}
+C {lab_pin.sym} 800 20 0 1 {name=l340 lab=VSS,RL2BM,VSS,RL2BM,VSS,RL2BM,VSS,RL2BM,RL2BM,SL2B,RL2BM,SL2B,RL2BM,SL2B,RL2BM,SL2B}
 C {lab_pin.sym} 780 -10 0 0 {name=l341 lab=VSS}
 T {followers at I0 = 20 uA, each well on its own source, short and wide for headroom over the loads} -100 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MF1 W=200 L=0.5 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -262,18 +262,18 @@ C {lab_pin.sym} 2220 -280 0 1 {name=l354 lab=CG2}
 C {lab_pin.sym} 2180 -250 0 0 {name=l355 lab=IB}
 C {lab_pin.sym} 2220 -220 0 1 {name=l356 lab=VSS}
 C {lab_pin.sym} 2220 -250 0 1 {name=l357 lab=VSS}
-T {buffer compensation: 1 pF sets the dominant pole, 13 kohm adds a zero near 12 MHz that keeps the common-mode loop of both buffers stable} 1200 -260 0 0 0.3 0.3 {}
+T {buffer compensation: 1 pF sets the dominant pole, 14 kohm adds a zero near 11 MHz that keeps the common-mode loop of both buffers stable with the 800 um2 pairs; more resistance costs margin in the core loop bench, less in the chain loop bench} 1200 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CO1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 1 {name=l317 lab=BO1}
 C {lab_pin.sym} 1200 -70 0 1 {name=l318 lab=ZB1}
-C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=RZ1 W=0.5 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=RZ1 W=0.5 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -130 0 1 {name=l319 lab=ZB1}
 C {lab_pin.sym} 1400 -70 0 1 {name=l320 lab=VSS}
 C {lab_pin.sym} 1380 -100 0 0 {name=l321 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CO2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l322 lab=BO2}
 C {lab_pin.sym} 1600 -70 0 1 {name=l323 lab=ZB2}
-C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -130 0 1 {name=l324 lab=ZB2}
 C {lab_pin.sym} 1800 -70 0 1 {name=l325 lab=VSS}
 C {lab_pin.sym} 1780 -100 0 0 {name=l326 lab=VSS}

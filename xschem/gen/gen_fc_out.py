@@ -10,6 +10,8 @@ P = dict(
     WPB=16,
     # summing-node sinks and their reference: same density, degeneration in the inverse ratio
     WSB=8, LS=4, KS=24, NRB=18,
+    # sink and dump resistors as KR times the units in series and in parallel, for their matching
+    KR=2,
     # 1:4 split, each side degenerated, resistors in the inverse ratio of the widths
     WA=16, NFA=2, LA=2, NRA=12,
     # nmos cascodes
@@ -95,7 +97,7 @@ for i, (side, sn) in enumerate((('P', 'SP'), ('N', 'SN'))):
     s.mos('nfet_01v8', f'MS{side}', X(2 * i + 0.5), -1000, P['WSB'] * P['KS'], P['LS'], sn, 'IB', f'XS{side}', 'VSS',
           nf=max(1, P['WSB'] * P['KS'] // 10))
     n, par = frac(P['NRB'] / P['KS'])
-    rstring(f'RS{side}', X(2 * i + 1.5), -1000, f'XS{side}', 'VSS', n, f'RS{side}', par=par)
+    rstring(f'RS{side}', X(2 * i + 1.5), -1000, f'XS{side}', 'VSS', n * P['KR'], f'RS{side}', par=par * P['KR'])
 
 s.text(X(4.5), -1160, '1:4 split, so N = 5 in GBW = 1/(pi N R1 Cc) with R1 = 2 kohm; resistors set the ratio')
 for i, (side, sn) in enumerate((('P', 'SP'), ('N', 'SN'))):
@@ -104,7 +106,7 @@ for i, (side, sn) in enumerate((('P', 'SP'), ('N', 'SN'))):
     rstring(f'RA{side}', X(x0 + 1), -1000, f'XA{side}', sn, P['NRA'], f'RA{side}')
     s.mos('nfet_01v8', f'MD{side}', X(x0 + 2), -1000, 4 * P['WA'], P['LA'], 'VDD', 'VCN1', f'XD{side}', 'VSS',
           nf=4 * P['NFA'])
-    rstring(f'RD{side}', X(x0 + 3), -1000, f'XD{side}', sn, NRD, f'RD{side}')
+    rstring(f'RD{side}', X(x0 + 3), -1000, f'XD{side}', sn, NRD * P['KR'], f'RD{side}', par=P['KR'])
 
 s.text(-100, -860, 'X2: demodulates the signal current at the split outputs')
 chopper('MX2', -700, 'AP', 'AN', 'BP', 'BN')
