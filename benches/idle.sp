@@ -10,8 +10,8 @@ Hodrel offset, ripple and supply current with the chain running
 .include $ROOT/benches/parts/drive.spice
 
 * zero input through start-up, then +200 uV for the chopped gain that refers the offset
-vinp tpp cmi pwl(0 0 1.0m 0 1.0001m 100u)
-vinn tpn cmi pwl(0 0 1.0m 0 1.0001m -100u)
+vinp tpp cmi pwl(0 0 0.9m 0 0.9001m 100u)
+vinn tpn cmi pwl(0 0 0.9m 0 0.9001m -100u)
 
 xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en hodrel
 
@@ -21,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(tpp) v(tpn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) i(vdd) v(xdut.xcore.ph)
 
-tran 50n 1.7m 0 100n
+tran 50n 1.6m 0 100n
 let vin = v(tpp) - v(tpn)
 let vout = v(outp) - v(outn)
 let vo1 = v(xdut.o1p) - v(xdut.o1n)
