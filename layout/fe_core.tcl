@@ -105,17 +105,26 @@ proc pin {net x y layer} {
     lappend pins [list $net $x $y $layer]
 }
 
+# Fingers of 10 um and more carry metal1 and its via only at the lower end, next to the bars, and local
+# interconnect above. Full-height metal1 coupled the drains of the buffer pairs to their sources and gates and cost
+# the buffer loops about 2.5 degrees of margin at ff_hot.
+proc mos_cell {model w l nf} {
+    set options [list w $w l $l nf $nf guard 0 botc 0]
+    if {$w >= 10} { lappend options viasrc +1 viadrn +1 }
+    return [make $model {*}$options]
+}
+
 # mos unit: gates strapped on metal1 above, drains and sources on metal2 bars below
 proc mos_width {model w l nf} {
     global pitch
-    lassign [make $model w $w l $l nf $nf guard 0 botc 0] cell geometry
+    lassign [mos_cell $model $w $l $nf] cell geometry
     lassign [outline $geometry] x1 y1 x2 y2
     return [expr {max($x2 - $x1, 3 * $pitch + 0.4)}]
 }
 
 proc mos {name model w l nf drain gate source x y} {
     global pitch
-    lassign [make $model w $w l $l nf $nf guard 0 botc 0] cell geometry
+    lassign [mos_cell $model $w $l $nf] cell geometry
     lassign [outline $geometry] x1 y1 x2 y2
     set slot [mos_width $model $w $l $nf]
     set diffc [expr {[dict exists $geometry pdiffc] ? [dict get $geometry pdiffc] : [dict get $geometry ndiffc]}]
@@ -250,7 +259,7 @@ proc row_nets {items} {
         switch [lindex $item 0] {
             mos { lappend nets {*}[lrange $item 6 8] }
             res - cap { lappend nets {*}[lrange $item 3 4] }
-            pair { lappend nets {*}[lrange $item 3 4] RC }
+            pair { lappend nets {*}[lrange $item 3 4] }
             ring { lappend nets [lindex $item 2] }
             dummy { lappend nets VSS }
         }
@@ -292,20 +301,32 @@ proc draw_row {items x y} {
 set top fe_core
 load $top
 
-# rows from the bottom up: caps, resistors, followers, n devices, buffers, p devices
+# rows from the bottom up: caps and nulling resistors, load resistors, R1, followers, n devices, buffers, p devices
 set rows {
   {
-    {cap XCO1 22 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid} {space 3} {cap XCB2 2 XN BN} {cap XCO2 22 BO2 ZB2}
+    {ring p VSS} {res XRZ1 20 VSS ZB1} {end} {cap XCO1 22 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid}
+    {space 3} {cap XCB2 2 XN BN} {cap XCO2 22 BO2 ZB2} {ring p VSS} {res XRZ2 20 VSS ZB2} {end}
   }
   {
-    {ring p VSS} {res XRZ1 16 VSS ZB1} {res XRL1A 5 VSS SL1A} {res XRL1B 5 VSS SL1B}
-    {dummy XRD0 5} {dummy XRD1 5}
+    {ring p VSS} {dummy XRD4 5}
+    {pair XRL1A0 5 VSS RL1AM} {pair XRL1B0 5 VSS RL1BM} {pair XRL1B1 5 VSS RL1BM} {pair XRL1A1 5 VSS RL1AM}
+    {pair XRL1A2 5 VSS RL1AM} {pair XRL1B2 5 VSS RL1BM} {pair XRL1B3 5 VSS RL1BM} {pair XRL1A3 5 VSS RL1AM}
+    {pair XRL1A4 5 RL1AM SL1A} {pair XRL1B4 5 RL1BM SL1B} {pair XRL1B5 5 RL1BM SL1B} {pair XRL1A5 5 RL1AM SL1A}
+    {pair XRL1A6 5 RL1AM SL1A} {pair XRL1B6 5 RL1BM SL1B} {pair XRL1B7 5 RL1BM SL1B} {pair XRL1A7 5 RL1AM SL1A}
+    {mid}
+    {pair XRL2A7 5 RL2AM SL2A} {pair XRL2B7 5 RL2BM SL2B} {pair XRL2B6 5 RL2BM SL2B} {pair XRL2A6 5 RL2AM SL2A}
+    {pair XRL2A5 5 RL2AM SL2A} {pair XRL2B5 5 RL2BM SL2B} {pair XRL2B4 5 RL2BM SL2B} {pair XRL2A4 5 RL2AM SL2A}
+    {pair XRL2A3 5 VSS RL2AM} {pair XRL2B3 5 VSS RL2BM} {pair XRL2B2 5 VSS RL2BM} {pair XRL2A2 5 VSS RL2AM}
+    {pair XRL2A1 5 VSS RL2AM} {pair XRL2B1 5 VSS RL2BM} {pair XRL2B0 5 VSS RL2BM} {pair XRL2A0 5 VSS RL2AM}
+    {dummy XRD5 5} {end}
+  }
+  {
+    {ring p VSS} {dummy XRD0 5} {dummy XRD1 5}
     {pair XR1P0 5 SP RC} {pair XR1N0 5 RC SN} {pair XR1N1 5 RC SN} {pair XR1P1 5 SP RC}
     {pair XR1P2 5 SP RC} {pair XR1N2 5 RC SN} {pair XR1N3 5 RC SN} {pair XR1P3 5 SP RC} {mid}
     {pair XR1P4 5 SP RC} {pair XR1N4 5 RC SN} {pair XR1N5 5 RC SN} {pair XR1P5 5 SP RC}
     {pair XR1P6 5 SP RC} {pair XR1N6 5 RC SN} {pair XR1N7 5 RC SN} {pair XR1P7 5 SP RC}
-    {dummy XRD2 5} {dummy XRD3 5}
-    {res XRL2B 5 VSS SL2B} {res XRL2A 5 VSS SL2A} {res XRZ2 16 VSS ZB2} {end}
+    {dummy XRD2 5} {dummy XRD3 5} {end}
   }
   {
     {ring n SP} {mos XMF1_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DP BO1 SP} {end} {space 1.5}
@@ -341,26 +362,28 @@ set rows {
   }
   {
     {ring n T1}
-    {mos XMA1_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA1 XP T1}
-    {mos XMB1_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB1 FBP T1}
-    {mos XMB1_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB1 FBP T1}
-    {mos XMA1_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA1 XP T1}
+    {mos XMA1_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA1 XP T1}
+    {mos XMB1_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB1 FBP T1}
+    {mos XMB1_1 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB1 FBP T1}
+    {mos XMA1_1 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA1 XP T1}
     {mos XMC1A_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D1 CG1 CA1}
     {mos XMC1B_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO1 CG1 CB1}
     {mos XMC1B_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO1 CG1 CB1}
     {mos XMC1A_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D1 CG1 CA1}
     {mos XMCD1 sky130_fd_pr__pfet_01v8_lvt 1 2 1 CG1 CG1 T1}
-    {end} {space 1} {mid} {space 1}
+    {end}
+  }
+  {
     {ring n T2}
     {mos XMCD2 sky130_fd_pr__pfet_01v8_lvt 1 2 1 CG2 CG2 T2}
     {mos XMC2A_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D2 CG2 CA2}
     {mos XMC2B_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO2 CG2 CB2}
     {mos XMC2B_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO2 CG2 CB2}
     {mos XMC2A_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D2 CG2 CA2}
-    {mos XMA2_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA2 XN T2}
-    {mos XMB2_1 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB2 FBN T2}
-    {mos XMB2_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CB2 FBN T2}
-    {mos XMA2_0 sky130_fd_pr__pfet_01v8_lvt 10 1 10 CA2 XN T2}
+    {mos XMA2_1 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA2 XN T2}
+    {mos XMB2_1 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB2 FBN T2}
+    {mos XMB2_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB2 FBN T2}
+    {mos XMA2_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA2 XN T2}
     {end}
   }
   {
