@@ -276,6 +276,11 @@ mismatch by 1/sqrt(mult), as it would for parallel copies. blk_filt gives the sa
 three corners, and on ten mismatch samples at tt its input-referred offset has a sigma of 1.90 mV against 1.84 mV
 before. The filter drops from 365 to 188 transistors.
 
+signoff starts the runs in the order in which the benches are listed, so the chain benches are listed with the
+longest runs first (linearity, step, boost, then idle and psrr with their mismatch samples), and the short runs fill
+the end. With the times of the CI run of commit 1bcc16a a first-come schedule on eight workers ends 1.7 minutes
+earlier in this order than in the old one.
+
 ## Settling of the chain benches
 
 The first stage settles with a time constant of about 96 us at tt and 117 us at ss_cold, so the window 0.4 to 0.6 ms
@@ -376,9 +381,68 @@ junctions at each node (layout/merge_fingers.py, run by `make extracted`). Every
 The static first stage has a gain of 500, so a core offset of a few millivolts takes its output to a rail, and the
 first version of the bench, which referred the output through the static .ac gain, read gains of 3 to 5 on four of
 ten samples. The bench now closes a servo of gain 500 from the first-stage output to the thermopile sources, and the
-offset is the input that nulls the output. On ten samples at tt the schematic gives core offsets from -3.24 to
-+1.21 mV with a sigma of 1.38 mV (signoff sim of stage1_static, 24 Dec 2026), so 3 sigma is 4.1 mV against the
-plan's 2.5 mV. The row core_offset stays open.
+offset is the input that nulls the output. On ten samples at tt the schematic gave core offsets from -3.24 to
++1.21 mV with a sigma of 1.38 mV (signoff sim of stage1_static, 24 Dec 2026), 4.1 mV 3 sigma against the plan's
+2.5 mV, and the extracted core at commit a8493e7 gave a sigma of 1.86 mV.
+
+The shares of the devices come from the same deck at tt with mismatch switched off. Each transistor's threshold was
+moved by 1 mV (delvto) and each poly resistor's body by 1 %, one operating point at a time, and the change of the
+servo's input is that device's gain. A share is the gain times the kit's mismatch sigma of the device. The same gains
+times each device's actual draw in the ten seeded runs reproduce every sample's offset within 0.04 mV, so the split
+is linear and complete (ngspice on the stage1_static deck at tt, extracted core, commit a8493e7, 24 Dec 2026).
+
+| Devices | Sigma (mV) | Share of the variance |
+|---|---|---|
+| Buffer pairs MA1, MB1, MA2, MB2 (W200 L1, gain 0.92 each) | 1.41 | 71 % |
+| Load source resistors RL1A to RL2B (one 4 kOhm unit each) | 0.80 | 23 % |
+| Sink resistors RSP, RSN of fc_out (12 units each) | 0.24 | 2.0 % |
+| Buffer loads ML1A to ML2B | 0.22 | 1.7 % |
+| Split resistors of fc_out | 0.14 | 0.7 % |
+| R1 (32 units) | 0.12 | 0.6 % |
+| X3 loads MLP, MLN of fc_out | 0.11 | 0.4 % |
+| Pair cascodes | 0.09 | 0.3 % |
+| Everything else | 0.08 | 0.3 % |
+| All | 1.67 | |
+
+The core offset is the difference of two buffer offsets, so all four pair devices add. Measured on 40 seeded pairs
+of W200 L1 devices at 10 uA (ngspice with signoff's tt header, 24 Dec 2026), the threshold sigma times sqrt(WL) is
+10.5 mV um for pfet_01v8_lvt, 5.8 for pfet_01v8, 5.3 for pfet_01v8_hvt, 5.8 for nfet_01v8_lvt and 3.8 for
+nfet_01v8. The buffers must be PMOS, and only the lvt device leaves the tail current source any headroom with the
+gates at a thermopile common mode of 0.85 V and a supply of 1.71 V, so the pairs carry the lvt figure. With the other
+devices at the shares above after the resistor change below (0.38 mV together), 2.5 mV 3 sigma needs at least
+680 um2 per pair device.
+
+The load source resistors are now 16 units each (two stages of four parallel pairs of two units, still 4 kOhm), and
+fc_out's generator draws the summing-node sink and dump resistors with four times the units at the same values. The
+pairs are 800 um2 each (W800 L1), which gives 0.68 mV from the pairs and 2.4 mV 3 sigma in all.
+
+The pair's gate capacitance limits its area. It sits between XP, which the thermopile drives through 75 kOhm, and
+the tail. Above 1/(2 pi Rs Cgs) XP follows the tail, MA1 stops steering current, and the buffer loop loses its gain
+with a phase lag. The common-mode loop of both buffers has about 3.7 times the differential loop gain, because R1
+loads the followers only differentially, so it crosses where this lag takes its margin. A trial with 400 um2 pairs
+gave 58.9 degrees in the loops bench at tt (schematic, nulling resistor L16), 43.1 with 600 and 32.7 with 1000 um2,
+on the circuit before the tail-referenced cascodes. With those cascodes the 800 um2 pairs keep more (schematic,
+24 Dec 2026, buf_pm_deg of loops and core_loops in degrees):
+
+| Nulling resistor | loops tt | loops ss_cold | loops ff_hot | core_loops tt | core_loops ss_cold | core_loops ff_hot |
+|---|---|---|---|---|---|---|
+| L16, 200 um2 pairs | 76.8 | 79.9 | | 85.9 | 89.3 | 82.2 |
+| L12 | 57.4 | 59.7 | 56.5 | 68.3 | 66.4 | 56.8 |
+| L16 | 59.5 | 62.2 | 58.4 | 71.9 | 69.6 | 61.0 |
+| L20 | 61.5 | 64.0 | 60.3 | 67.4 | 69.1 | 61.6 |
+| L24 | 63.6 | 65.9 | 62.1 | 56.2 | 65.9 | 57.7 |
+
+L20 was taken. More resistance raises the loop gain at tens of megahertz, where the core's own loop bench, with
+ideal sources at its inputs, crosses. A capacitor from each tail to VDD, meant to hold the tail still above the XP
+pole, lowered the margin at tt (54.2 degrees with 20 pF and 800 um2 pairs, 54.4 with 20 pF and 200 um2) and was
+left out. A larger Cc recovers the margin but slows the buffers after each chopper edge: in the trial with 1000 um2
+pairs, 4 pF and L24 gave 58 degrees at ss_cold and a chain gain of 1876 there (row 1900 to 2060).
+
+On the schematic with the 800 um2 pairs and L20 (signoff sim, 24 Dec 2026) core_offset reads 2.41 mV 3 sigma over
+its ten samples (-2.41 to +2.29 mV), the step bench gives 1994.8 at tt and 1973.1 at ss_cold with gain losses of
+-0.025 %, noise is 25.5 nV/rtHz at tt, and the input capacitance at fch with the boost off is 0.031 pF. The kit
+draws one number per device in netlist order, and the extraction orders the devices as they are drawn, so the
+extracted core meets other draws than the schematic with the same seeds.
 
 ## Start-up of a mismatched chain
 
@@ -392,12 +456,17 @@ of linearity is now 0.9 ms, and its fit starts at 0.4 ms.
 On the extracted core the next whole run left eight of ten idle samples at tt without a value. The period means carry
 a slow wobble of 20 to 40 uV at the output (10 to 20 nV at the input) whose size grows with the sample's core offset,
 and one exponential fitted to the second plateau (100 uV) left 0.011 to 0.021 % of its step. idle was then given a
-1.0 ms start-up and a 200 uV step held for 0.7 ms, so that the same wobble is a smaller share of the step and the
+1.0 ms start-up (0.9 ms since, see below) and a 200 uV step held for 0.7 ms, so that the same wobble is a smaller share of the step and the
 plateaus end nearer their final values. In the whole run at commit 69a82c7 the runs that reached the measurement gave
 -11.5 to +6.6 uV at tt and +1.5 to +15.5 uV at ss_cold, but sample 9 at tt still moved by 0.117 % over its last
 window with a fit residual of 0.0108 %, and sample 1 at ff_hot wandered by about 0.6 mV at the output (0.3 uV at the
 input) late in its first plateau, which no exponential fits. A step held for 0.8 ms would settle sample 9, but it
 would put CI over its 30 minutes (idle is already more than half of CI's time), so those runs stay open.
+
+To keep CI within its time the start-up plateau of idle was cut to 0.9 ms. The idle data of the CI run of commit
+bf07f41 were measured again with the first plateau ending at 0.9 ms: every run that settled at 1.0 ms also settled
+at 0.9 ms, and the offsets moved by at most 0.08 uV. Ending it at 0.8 ms left tt sample 2 unsettled at the first
+stage, and a second plateau of 0.6 ms left two tt samples unsettled, so both stay as they are now.
 
 ## Numerical wobble of the period means
 
