@@ -71,15 +71,20 @@ read its netlists and ran the step bench again, found cases 11 to 18 (second tab
      - Pair area stated, wells on the tails.
      - idle prints ripple_mv. stage1_static gives the static first stage's offset on 10 samples at tt as the input
        that a servo needs to null its output, held to 2.5 mV (3 sigma) by the row core_offset. The schematic gave a
-       sigma of 1.38 mV (signoff sim), the extraction a 3 sigma of 5.9 mV (whole signoff run at commit 69a82c7),
-       so the row is open.
+       sigma of 1.38 mV (signoff sim), the extraction a 3 sigma of 5.9 mV (whole signoff run at commit 69a82c7).
+       The lvt pairs match at 10.5 mV um, so 200 um2 was too small. Pairs of 800 um2 and load source resistors of
+       16 units (commit 3f48186) give 2.3 mV 3 sigma from the device shares in the design notes, and the extracted
+       core reads 2.66 mV over the row's ten samples (signoff sim at commit c8c8779), so the row is still open.
+       The pair area is held by the buffer-loop margin (core_buffer_pm 55.8 deg at ff_hot).
    * - 8
      - R2/R1 from units at w = 0.35 um matches to 0.85 %, three times the budget.
      - medium
      - R1 of 32 units at w = 0.5 um, R2 of 250 units.
      - ``make mismatch`` runs step on 10 seeds at tt and ss_cold (the row gain_mismatch of records/mismatch.toml)
        and records the result in doc/records/mismatch.txt. At commit f2948f3, 11 of 20 runs gave gains of 1956.9 to
-       2007.8, and the other nine did not settle or stopped (open items).
+       2007.8, and the other nine did not settle or stopped. At commit c8c8779, 19 of 20 runs gave 1989.3 to 2001.8
+       at tt and 1962.3 to 1983.0 at ss_cold. tt sample 6 did not settle on its 0.6 ms step plateau (fit residual
+       0.0102 % of the step, 0.01 % allowed), so the item stays open.
    * - 9
      - A synchronised CHOP_EN cannot set the chopper phase in .op, .ac or .noise.
      - medium
