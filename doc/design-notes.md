@@ -497,6 +497,11 @@ and it grows with that offset: the seeds without one show 3 to 6 uV at the first
 2.6 times the CPU time of every chain bench and trtol 3 about 1.5 times while it still fails at ff_hot, which CI
 cannot carry. The lever on the circuit's side is the core offset (section First-stage core offset).
 
+With the 800 um2 pairs (commit c8c8779, extracted core, signoff sim of 24 Dec 2026) every mismatch run of idle
+settled: -9.4 to +4.3 uV on the ten samples at tt, -9.7 to +2.7 uV at ss_cold and -9.4 to +3.1 uV at ff_hot on three
+samples each. The psrr tones of the nine mismatch runs read 0.52 to 7.0 uV, where ss_cold sample 1 had read 20.5 uV.
+Both come from new draws as well as from the smaller core offset, since the device order of the extraction changed.
+
 The same sample at ss_cold held psrr open for a different reason. Its start-up transient, 280 mV at the output at
 0.1 ms, still leaves a few millivolts in the first tone window, and a single-bin DFT over one 2 kHz period does not
 reject a decaying tail. The tone is now read after the tail is fitted as one exponential on the chopper-period means
