@@ -145,7 +145,7 @@ Review of the first circuit
        psrr gain from an .ac of the same deck.
      - Every chain bench at every corner in CI; doc/records/ci-times.txt holds each run's time. The CI run of commit
        620ca75 took 27.6 minutes on 8 cores, with no run stopped; four runs with mismatch did not settle and stand
-       in the open items.
+       in the open items. The CI run of commit f3010cb took 28.8 minutes on 8 cores, and every run settled.
    * - 13
      - Offset with mismatch was judged at tt only, while the X3 loads sat at the triode edge at ss_cold.
      - high
@@ -171,9 +171,8 @@ Review of the first circuit
      - medium
      - Larger buffer loads at the same W/L with degeneration, quieter input switches, degenerated sinks, and a split
        set by resistors.
-     - noise at every corner with its ten largest contributions: 26.6 to 28.4 nV/rtHz on the extracted core (whole
-       signoff run at commit 69a82c7), so the row noise is met with more than 15 % margin and the stretch row (25)
-       is not.
+     - noise at every corner with its ten largest contributions: 25.5 to 25.7 nV/rtHz on the extracted core (CI run
+       of commit f3010cb), so the row noise is met with more than 15 % margin and the stretch row (25) is not.
    * - 17
      - The feedback pair transferred 2.4 to 3.0 % short and the buffer loops had 31.5 to 35.7 dB, so the gain moved
        by about 3 % over the corners and 1 % per 100 mV of thermopile common mode.
@@ -183,7 +182,8 @@ Review of the first circuit
        to 41.4 dB on the extracted core since the pair cascodes hang from their own tails (commit 3bb083b), against the
        plan's 52 dB. ``make common-mode`` (doc/records/common-mode.txt) gave 1988.8 at 0.80 V and 1990.9 at 0.90 V at tt
        at that commit, 0.11 % per 100 mV of thermopile common mode, where commit b9dfa15 gave 1964.1 and 1984.7, 1.0 %
-       per 100 mV. The buffer loops stay short of the plan.
+       per 100 mV. The buffer loops stay short of the plan. With the 800 um2 pairs (CI run of commit f3010cb) they
+       have 42.0, 35.7 and 30.4 dB at tt, ss_cold and ff_hot, and the gain is 1993.4, 1971.4 and 1964.2.
    * - 18
      - The clock divider keeps its state in dynamic latches and loses it in about 90 us at ff_hot with CLK stopped.
      - medium

@@ -32,37 +32,37 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 
 ## Results
 
-Figures from the CI run of commit 1bcc16a (`.ci/run` on a clean clone, 24 Dec 2026). fe_core is simulated from the
-extraction of its drawn layout (DRC and LVS clean, 45272 um2), and every other cell from its schematic; signoff's own
+Figures from the CI run of commit f3010cb (`.ci/run` on a clean clone, 24 Dec 2026). fe_core is simulated from the
+extraction of its drawn layout (DRC and LVS clean, 51860 um2), and every other cell from its schematic; signoff's own
 table calls the chain "the schematic" for that reason. Rows with mismatch give the range over their samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain (V/V) | 1900 to 2060 | 1990.1 | 1969.9 | 1987.9 | met |
-| gain_loss (%) | -1 to 1 | -0.015 | -0.025 | 0.002 | met |
-| offset (uV) | -25 to 25 | -0.74 | -0.35 | -0.82 | met |
-| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -5.1 to 7.8 | | | met |
-| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | 2.5 to 4.9 | -5.4 to 3.9 | open: ff_hot sample 3 not settled |
-| noise (nV/rtHz) | 40 | 28.3 | 27.1 | 29.0 | met (stretch 25 missed) |
-| psrr (uV) | 20 | 0.82 | 0.78 | 0.86 | met |
-| psrr_mismatch, 3 samples (uV) | 20 | 3.95 to 9.48 | 8.41 to 20.48 | 1.69 to 4.54 | missed at ss_cold sample 1 |
-| linearity (%) | 1 | 0.048 | 0.017 | 0.042 | met |
+| gain (V/V) | 1900 to 2060 | 1993.4 | 1971.4 | 1964.2 | met |
+| gain_loss (%) | -1 to 1 | -0.032 | -0.025 | 0.029 | met |
+| offset (uV) | -25 to 25 | -0.74 | -0.54 | -0.79 | met |
+| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -9.4 to 4.3 | | | met |
+| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | -9.7 to 2.7 | -9.4 to 3.1 | met |
+| noise (nV/rtHz) | 40 | 25.5 | 25.5 | 25.7 | met (stretch 25 missed) |
+| psrr (uV) | 20 | 0.23 | 0.21 | 0.27 | met |
+| psrr_mismatch, 3 samples (uV) | 20 | 0.75 to 3.63 | 1.30 to 6.99 | 0.52 to 2.09 | met |
+| linearity (%) | 1 | 0.044 | 0.007 | 0.041 | met |
 | supply current (uA) | 400 | 266 | | | met |
-| pm_buffer (deg) | 55 | 76.0 | 79.0 | 73.4 | met |
+| pm_buffer (deg) | 55 | 62.5 | 64.7 | 62.1 | met |
 | pm_main (deg) | 55 | 90.0 | 90.0 | 90.0 | met |
 | pm_cmfb (deg) | 55 | 72.7 | 78.5 | 66.8 | met |
 | pm_filter_cm (deg) | 55 | 64.5 | 64.1 | 66.1 | met |
-| boost_loop | 0.5 | 0.0027 | 0.0030 | 0.0025 | met |
+| boost_loop | 0.5 | 0.0029 | 0.0032 | 0.0027 | met |
 | ref_start (uA) | 0.5 | 1.95 | 1.41 | 2.61 | met |
-| core_buffer_pm, drawn core alone (deg) | 55 | 84.3 | 87.2 | 81.5 | met |
+| core_buffer_pm, drawn core alone (deg) | 55 | 58.5 | 69.8 | 55.8 | met |
 | main_loop_dc (dB) | 46 | 80.7 | 80.1 | 66.9 | met |
 | fb_transfer (%) | -0.5 to 0.5 | -0.17 | -0.08 | -0.19 | met |
-| core_offset, 10 samples, 3 sigma (mV) | 2.5 | 4.2 | | | open |
+| core_offset, 10 samples, 3 sigma (mV) | 2.5 | 2.66 | | | open |
 
 The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since
 ngspice has no periodic noise analysis. Rows that are not met, and parts that are not built yet (the real-number
 model, clkgen's SystemVerilog and flow, and their rows), are listed in signoff/pending with their figures and
-reasons. doc/records/ci-times.txt holds the time of every bench run in that CI run (27.6 minutes in all on 8 cores).
+reasons. doc/records/ci-times.txt holds the time of every bench run in that CI run, which took 28.8 minutes on 8 cores.
 
 ## Running
 

@@ -276,11 +276,6 @@ mismatch by 1/sqrt(mult), as it would for parallel copies. blk_filt gives the sa
 three corners, and on ten mismatch samples at tt its input-referred offset has a sigma of 1.90 mV against 1.84 mV
 before. The filter drops from 365 to 188 transistors.
 
-signoff starts the runs in the order in which the benches are listed, so the chain benches are listed with the
-longest runs first (linearity, step, boost, then idle and psrr with their mismatch samples), and the short runs fill
-the end. With the times of the CI run of commit 1bcc16a a first-come schedule on eight workers ends 1.7 minutes
-earlier in this order than in the old one.
-
 ## Settling of the chain benches
 
 The first stage settles with a time constant of about 96 us at tt and 117 us at ss_cold, so the window 0.4 to 0.6 ms
