@@ -403,9 +403,9 @@ The core offset is the difference of two buffer offsets, so all four pair device
 of W200 L1 devices at 10 uA (ngspice with signoff's tt header, 24 Dec 2026), the threshold sigma times sqrt(WL) is
 10.5 mV um for pfet_01v8_lvt, 5.8 for pfet_01v8, 5.3 for pfet_01v8_hvt, 5.8 for nfet_01v8_lvt and 3.8 for
 nfet_01v8. The buffers must be PMOS, and only the lvt device leaves the tail current source any headroom with the
-gates at a thermopile common mode of 0.85 V and a supply of 1.71 V, so the pairs carry the lvt figure. With the other
-devices at the shares above after the resistor change below (0.38 mV together), 2.5 mV 3 sigma needs at least
-680 um2 per pair device.
+gates at a thermopile common mode of 0.85 V and a supply of 1.71 V, so the pairs carry the lvt figure. The other devices
+gave 0.38 mV together in the same share analysis of a trial with 400 um2 pairs and the resistor change below, so
+2.5 mV 3 sigma needs at least 680 um2 per pair device.
 
 The load source resistors are now 16 units each (two stages of four parallel pairs of two units, still 4 kOhm), and
 fc_out's generator draws the summing-node sink and dump resistors with four times the units at the same values. The
@@ -438,6 +438,12 @@ its ten samples (-2.41 to +2.29 mV), the step bench gives 1994.8 at tt and 1973.
 -0.025 %, noise is 25.5 nV/rtHz at tt, and the input capacitance at fch with the boost off is 0.031 pF. The kit
 draws one number per device in netlist order, and the extraction orders the devices as they are drawn, so the
 extracted core meets other draws than the schematic with the same seeds.
+
+The drawn core with these pairs is 51860 um2. In the CI run of commit f3010cb the extraction gives core offsets
+from -1.58 to +1.16 mV, 2.66 mV 3 sigma over the ten samples, so the row stays open although the device shares
+expect 2.3 mV. The same run gives core_buffer_pm 58.5, 69.8 and 55.8 degrees at tt, ss_cold and ff_hot, and the
+buffer loops have 30.4 dB at DC at ff_hot (blk_fe), 6 dB less than with the 200 um2 pairs, where the chain gain moved
+from 1987.9 to 1964.2. Larger pairs would need more compensation and slower buffers.
 
 ## Start-up of a mismatched chain
 
