@@ -262,7 +262,7 @@ C {lab_pin.sym} 2220 -280 0 1 {name=l354 lab=CG2}
 C {lab_pin.sym} 2180 -250 0 0 {name=l355 lab=IB}
 C {lab_pin.sym} 2220 -220 0 1 {name=l356 lab=VSS}
 C {lab_pin.sym} 2220 -250 0 1 {name=l357 lab=VSS}
-T {buffer compensation: 1 pF sets the dominant pole, 14 kohm adds a zero near 11 MHz that keeps the common-mode loop of both buffers stable with the 800 um2 pairs; more resistance costs margin in the core loop bench, less in the chain loop bench} 1200 -260 0 0 0.3 0.3 {}
+T {buffer compensation: 1 pF sets the dominant pole, 16 kohm adds a zero near 10 MHz that keeps the common-mode loop of both buffers stable with the 800 um2 pairs; more resistance costs margin in the core loop bench, less in the chain loop bench} 1200 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CO1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 1 {name=l317 lab=BO1}
 C {lab_pin.sym} 1200 -70 0 1 {name=l318 lab=ZB1}
