@@ -62,7 +62,8 @@ table calls the chain "the schematic" for that reason. Rows with mismatch give t
 The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since
 ngspice has no periodic noise analysis. Rows that are not met, and parts that are not built yet (the real-number
 model, clkgen's SystemVerilog and flow, and their rows), are listed in signoff/pending with their figures and
-reasons. doc/records/ci-times.txt holds the time of every bench run in that CI run, which took 28.8 minutes on 8 cores.
+reasons. doc/records/ci-times.txt holds the time of every bench run in that CI run, which took 28.8 minutes on 8 cores; a
+later run of the same decks on the same machine took 39.3 minutes, with every run about 40 % slower.
 
 ## Running
 
