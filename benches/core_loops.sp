@@ -1,32 +1,42 @@
-fe_core buffer loops, common mode and differential, with static choppers and ideal bias
+fe_core buffer loops, common mode and differential, in the first stage with static choppers
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcmi cmi 0 0.85
-vp1 p1 0 {vdd}
-vp1b p1b 0 0
-vp2 p2 0 0
-vp2b p2b 0 {vdd}
-vbst bst 0 0
-ibias vdd ib 2u
+.include $ROOT/build/xschem/iref.spice
+.include $ROOT/build/xschem/nonov.spice
+.include $ROOT/build/xschem/chop.spice
+.include $ROOT/build/xschem/fb_gm.spice
+.include $ROOT/build/xschem/fc_out.spice
+.include $ROOT/build/xschem/gmc.spice
+.include $ROOT/build/xschem/gmc4.spice
+.include $ROOT/build/xschem/fcm.spice
+.include $ROOT/spice/cfia.spice
+.include $ROOT/spice/filt.spice
+.include $ROOT/benches/parts/thermopile.spice
 
-* summing nodes and r2 taps at their chain operating points
-vdp dp 0 0.43
-vdn dn 0 0.43
-vtap tc 0 1.2
+.param rs=75k boost=1
+.include $ROOT/benches/parts/drive.spice
+vinp tpp cmi 0
+vinn tpn cmi 0
+
+* the chain's blocks around the drawn core: reference, phases, first stage and its filter load
+* clkgen is logic and has no place in this configuration; with RST_N low it holds PH and BST at VSS, so both are
+* tied there
+xiref vdd vss ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib4 ib4 ib4 vcm iref
+xnonov vdd vss vss p1 p1b p2 p2b nonov
+xcfia vdd vss inp inn o1p o1n o1p o1n sp sn fbp fbn cmo cmo p1 p1b p2 p2b vss vcm ib1 ib2 ib3 cfia
+xfilt vdd vss o1p o1n outp outn vcm ib4 ib5 ib6 ib7 ib8 ib9 cm1 cm1 cm2 cm2 filt
 
 * buffer loops broken by a series voltage probe and a shunt current probe, both zero at dc
 vbufp sp fbp dc 0 ac 0
 vbufn sn fbn dc 0 ac 0
 ibufp 0 sp dc 0 ac 0
 ibufn 0 sn dc 0 ac 0
-xdut vdd vss cmi cmi p1 p1b p2 p2b fbp fbn sp sn dp dn tc tc tc bst ib fe_core
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+wrdata gates.dat v(p1) v(p1b) v(p2) v(p2b)
 
 * T = (vx - ix)/(1 - vx + ix), vx for a unit injected voltage, ix for a unit injected current
 

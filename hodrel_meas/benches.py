@@ -211,6 +211,7 @@ def loops(folder, environ):
 
 
 def core_loops(folder, environ):
+    check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
     return {"buf_pm_deg": buffer_margin(folder)}
 
 

@@ -185,23 +185,41 @@ def test_loops_bench_without_the_parasitic_loop_fails_both_common_mode_figures(t
     assert figures["buf_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 5e6), abs=0.3)
 
 
-# core_loops: the buffer loops of fe_core alone
+# core_loops: the buffer loops of the drawn core in the first stage
 
 @pytest.mark.parametrize("buffer_cm, buffer_dm", [(5e6, 20e6), (20e6, 5e6)])
 def test_core_loops_takes_the_lower_buffer_margin(tmp_path, buffer_cm, buffer_dm):
+    op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.0})
     loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_cm))
     loop_file(tmp_path / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_dm))
     figures = core_loops(tmp_path, VDD)
     assert figures["buf_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 5e6), abs=0.3)
 
 
+def test_core_loops_with_a_gate_off_its_rail_fails(tmp_path):
+    op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.9})
+    loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 5e6))
+    loop_file(tmp_path / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 20e6))
+    with pytest.raises(MeasurementError, match="not at a rail"):
+        core_loops(tmp_path, VDD)
+
+
+def test_core_loops_without_the_gates_fails(tmp_path):
+    loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 5e6))
+    loop_file(tmp_path / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 20e6))
+    with pytest.raises(MeasurementError):
+        core_loops(tmp_path, VDD)
+
+
 def test_core_loops_without_the_differential_loop_fails(tmp_path):
+    op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.0})
     loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 5e6))
     with pytest.raises(MeasurementError):
         core_loops(tmp_path, VDD)
 
 
 def test_core_loops_with_a_wrong_sign_loop_fails(tmp_path):
+    op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.0})
     loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 5e6))
     loop_file(tmp_path / "loops_buf_dm.dat", FREQUENCY, -two_pole(FREQUENCY, 1000.0, 1e3, 20e6))
     with pytest.raises(MeasurementError, match="check its sign"):

@@ -1,92 +1,91 @@
-fe_core headroom and buffer loop gain with static choppers
+fe_core headroom and buffer loop gain in the chain with static choppers
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcmi cmi 0 0.85
-vp1 p1 0 {vdd}
-vp1b p1b 0 0
-vp2 p2 0 0
-vp2b p2b 0 {vdd}
-vbst bst 0 0
-ibias vdd ib 2u
+.include $ROOT/spice/cfia.spice
+.include $ROOT/spice/filt.spice
+.include $ROOT/spice/clkgen.spice
+.include $ROOT/spice/hodrel.spice
+.include $ROOT/benches/parts/thermopile.spice
 
-* summing nodes and r2 taps at their chain operating points
-vdp dp 0 0.43
-vdn dn 0 0.43
-vtap tc 0 1.2
+.param rs=75k boost=1
+.include $ROOT/benches/parts/drive.spice
 
-* buffer loops closed, 10 uV differential input
-vdiff inp cmi 5u
-vdiff2 cmi inn 5u
+* 10 uV differential input through the thermopiles
+vinp tpp cmi 5u
+vinn tpn cmi -5u
 
-* buffer loops broken by a series voltage probe and a shunt current probe, both zero at dc
+* the chain biases the core from iref and holds its summing nodes, taps and gates; the buffer loops are broken by
+* a series voltage probe and a shunt current probe, both zero at dc
+xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en
++ sp sn fbp fbn o1p o1n o1p o1n cmo cmo cm1 cm1 cm2 cm2 hodrel_loops
 vbufp sp fbp dc 0 ac 0
 vbufn sn fbn dc 0 ac 0
 ibufp 0 sp dc 0 ac 0
 ibufn 0 sn dc 0 ac 0
-xdut vdd vss inp inn p1 p1b p2 p2b fbp fbn sp sn dp dn tc tc tc bst ib fe_core
 
 .control
 set num_threads=1
-let devices = 0
-save v(sp) v(sn) v(inp) v(cmi) i(vbufp) i(vbufn)
-+ @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmt2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xmft.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmft.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmc1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmc1b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc1b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmc2b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc2b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xml1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xml1a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xml1b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xml1b.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xml2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xml2a.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xml2b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xml2b.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmcd1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmcd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmcd2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmcd2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xmnc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmnc2.msky130_fd_pr__nfet_01v8[vdsat]
 
-dc vcmi 0.6 1.0 0.01
-
-* margin of each device over its vdsat, in mV
-let m_mt1 = 1e3*(abs(@m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat]))
-let m_mt2 = 1e3*(abs(@m.xdut.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmt2.msky130_fd_pr__pfet_01v8[vdsat]))
-let m_mft = 1e3*(abs(@m.xdut.xmft.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmft.msky130_fd_pr__pfet_01v8[vdsat]))
-let m_ma1 = 1e3*(abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mb1 = 1e3*(abs(@m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_ma2 = 1e3*(abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xma2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mb2 = 1e3*(abs(@m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmb2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mc1a = 1e3*(abs(@m.xdut.xmc1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mc1b = 1e3*(abs(@m.xdut.xmc1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc1b.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mc2a = 1e3*(abs(@m.xdut.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mc2b = 1e3*(abs(@m.xdut.xmc2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc2b.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_ml1a = 1e3*(abs(@m.xdut.xml1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xml1a.msky130_fd_pr__nfet_01v8[vdsat]))
-let m_ml1b = 1e3*(abs(@m.xdut.xml1b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xml1b.msky130_fd_pr__nfet_01v8[vdsat]))
-let m_ml2a = 1e3*(abs(@m.xdut.xml2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xml2a.msky130_fd_pr__nfet_01v8[vdsat]))
-let m_ml2b = 1e3*(abs(@m.xdut.xml2b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xml2b.msky130_fd_pr__nfet_01v8[vdsat]))
-let m_mf1 = 1e3*(abs(@m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mf2 = 1e3*(abs(@m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mcd1 = 1e3*(abs(@m.xdut.xmcd1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mcd2 = 1e3*(abs(@m.xdut.xmcd2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmcd2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let m_mnc1 = 1e3*(abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vdsat]))
-let m_mnc2 = 1e3*(abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_01v8[vdsat]))
-
-* worst device at each input common mode, and the buffer's tracking error
-let worst = m_mt1
-foreach name m_mt2 m_mft m_ma1 m_mb1 m_ma2 m_mb2 m_mc1a m_mc1b m_mc2a m_mc2b m_ml1a m_ml1b m_ml2a m_ml2b m_mf1 m_mf2 m_mcd1 m_mcd2 m_mnc1 m_mnc2
-  let worst = (worst + $name - abs(worst - $name))/2
+* rst_n low holds every chopper in phase a
+op
+* a failed operating point silently becomes a transient one from the sources' values at time zero
+if v(vdd) lt 1.6
+  echo "error: no operating point with the supply up"
+  quit 1
 end
-let track = abs((v(sp) - v(sn))/(v(inp) - v(cmi))/2 - 1)
+let rail = 0.05*v(vdd)
+foreach gate p1 p1b p2 p2b
+  let level = v(xdut.$gate)
+  let off = (abs(level) + abs(level - v(vdd)) - abs(abs(level) - abs(level - v(vdd))))/2
+  if off gt rail
+    echo "error: chopper gate $gate is not at a rail"
+    print level
+    quit 1
+  end
+end
+let ib_ua = 1e6*@m.xdut.xcfia.xfe.xmnb.msky130_fd_pr__nfet_01v8[id]
+let dp_v = v(xdut.xcfia.dsp)
+let dn_v = v(xdut.xcfia.dsn)
+let tc_v = v(xdut.xcfia.tc)
+let vcm_v = v(xdut.vcm)
+print ib_ua dp_v dn_v tc_v vcm_v
 
-* the window: the run of sweep points around 0.85 V where every device keeps a margin over vdsat
+* devices and their kinds
+set pdev = ( mt1 mt2 mft )
+set plvt = ( ma1 mb1 ma2 mb2 mc1a mc1b mc2a mc2b mf1 mf2 mcd1 mcd2 )
+set ndev = ( ml1a ml1b ml2a ml2b mnc1 mnc2 )
+foreach d $pdev
+  save @m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__pfet_01v8[vdsat]
+end
+foreach d $plvt
+  save @m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+end
+foreach d $ndev
+  save @m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__nfet_01v8[vdsat]
+end
+save v(sp) v(sn) v(inp) v(inn) v(cmi) i(vbufp) i(vbufn)
+
+dc vcmi 0.75 0.95 0.01
+
+* margin of each device over its vdsat, in mV, and the worst at each input common mode
+let worst = 1e9 + 0*v(cmi)
+foreach d $pdev
+  let m_$d = 1e3*(abs(@m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__pfet_01v8[vdsat]))
+end
+foreach d $plvt
+  let m_$d = 1e3*(abs(@m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+end
+foreach d $ndev
+  let m_$d = 1e3*(abs(@m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcfia.xfe.x{$d}.msky130_fd_pr__nfet_01v8[vdsat]))
+end
+foreach d $pdev $plvt $ndev
+  let worst = (worst + m_$d - abs(worst - m_$d))/2
+end
+let track = abs((v(sp) - v(sn))/(v(inp) - v(inn)) - 1)
+
+* the window: the run of sweep points around 0.85 V where every device keeps a margin over vdsat; the sweep
+* stops 100 mV either side, since every point is a whole operating point of the chain
 let points = length(worst)
-let centre = 25
+let centre = 10
 if worst[centre] le 0
   echo "error: a device is out of saturation at vcmi = 0.85 V"
   print worst[centre]
@@ -111,7 +110,9 @@ let vcmi_high_v = v(cmi)[high]
 let window_low_mv = 1e3*(0.85 - vcmi_low_v)
 let window_high_mv = 1e3*(vcmi_high_v - 0.85)
 let margin_085_mv = worst[centre]
-print vcmi_low_v vcmi_high_v window_low_mv window_high_mv margin_085_mv
+let margin_080_mv = worst[centre - 5]
+let margin_090_mv = worst[centre + 5]
+print vcmi_low_v vcmi_high_v window_low_mv window_high_mv margin_085_mv margin_080_mv margin_090_mv
 
 * margin just outside the window, and the buffers' tracking error inside it
 let outside_low = low
@@ -129,31 +130,16 @@ let track_085_pct = 100*track[centre]
 let track_high_pct = 100*track[high]
 print edge_low_margin_mv edge_high_margin_mv track_low_pct track_085_pct track_high_pct
 
-* every device's margin at 0.85 V
-let mt1_mv = m_mt1[centre]
-let mt2_mv = m_mt2[centre]
-let mft_mv = m_mft[centre]
-let ma1_mv = m_ma1[centre]
-let mb1_mv = m_mb1[centre]
-let ma2_mv = m_ma2[centre]
-let mb2_mv = m_mb2[centre]
-let mc1a_mv = m_mc1a[centre]
-let mc1b_mv = m_mc1b[centre]
-let mc2a_mv = m_mc2a[centre]
-let mc2b_mv = m_mc2b[centre]
-let ml1a_mv = m_ml1a[centre]
-let ml1b_mv = m_ml1b[centre]
-let ml2a_mv = m_ml2a[centre]
-let ml2b_mv = m_ml2b[centre]
-let mf1_mv = m_mf1[centre]
-let mf2_mv = m_mf2[centre]
-let mcd1_mv = m_mcd1[centre]
-let mcd2_mv = m_mcd2[centre]
-let mnc1_mv = m_mnc1[centre]
-let mnc2_mv = m_mnc2[centre]
-print mt1_mv mt2_mv mft_mv ma1_mv mb1_mv ma2_mv mb2_mv mc1a_mv mc1b_mv mc2a_mv mc2b_mv ml1a_mv ml1b_mv ml2a_mv ml2b_mv mf1_mv mf2_mv
-print mcd1_mv mcd2_mv mnc1_mv mnc2_mv
-* differential loop gain of both buffers at vcmi = 0.85 V, T = (vx - ix)/(1 - vx + ix), summing nodes held
+* every device's margin at 0.80, 0.85 and 0.90 V
+foreach d $pdev $plvt $ndev
+  let at080 = m_{$d}[centre - 5]
+  let at085 = m_{$d}[centre]
+  let at090 = m_{$d}[centre + 5]
+  echo "margin x$d $&at080 $&at085 $&at090 mV at 0.80 0.85 0.90 V"
+end
+
+* differential loop gain of both buffers at vcmi = 0.85 V, T = (vx - ix)/(1 - vx + ix)
+op
 alter @vbufp[acmag] = 1
 alter @vbufn[acmag] = 1
 alter @vbufn[acphase] = 180
