@@ -32,14 +32,15 @@ C {lab_pin.sym} 780 -700 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 820 -670 0 1 {name=l19 lab=XRN}
 C {lab_pin.sym} 820 -700 0 1 {name=l20 lab=VDD}
 T {regulated cascodes, so that the tail current does not follow the output common mode} 1000 -860 0 0 0.3 0.3 {}
+T {each booster loop is brought out: PCP drives CGP and PCN drives CGN} 1000 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=MTC1 W=40 L=2 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -730 0 1 {name=l21 lab=XRP}
-C {lab_pin.sym} 980 -700 0 0 {name=l22 lab=PCP}
+C {lab_pin.sym} 980 -700 0 0 {name=l22 lab=CGP}
 C {lab_pin.sym} 1020 -670 0 1 {name=l23 lab=RP}
 C {lab_pin.sym} 1020 -700 0 1 {name=l24 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=MTC2 W=40 L=2 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -730 0 1 {name=l25 lab=XRN}
-C {lab_pin.sym} 1180 -700 0 0 {name=l26 lab=PCN}
+C {lab_pin.sym} 1180 -700 0 0 {name=l26 lab=CGN}
 C {lab_pin.sym} 1220 -670 0 1 {name=l27 lab=RN}
 C {lab_pin.sym} 1220 -700 0 1 {name=l28 lab=VDD}
 T {the booster vsg is the tail vsd, 0.19 V at ff_hot and 0.58 V at ss_cold} 1000 -830 0 0 0.3 0.3 {}
@@ -65,6 +66,7 @@ C {lab_pin.sym} 2020 -670 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 2020 -700 0 1 {name=l44 lab=VSS}
 T {local loop at each R2 end, where the amplifier holds RP at GP and MN passes the rest of the tail current} -100 -460 0 0 0.3 0.3 {}
 T {100 nA for each amplifier, so that a 9 fF miller capacitor is enough and the R2 ends stay light} -100 -430 0 0 0.3 0.3 {}
+T {each end loop is brought out: OAP drives PGP and OAN drives PGN} -100 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MAT1 W=0.5 L=10 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l45 lab=ATP}
 C {lab_pin.sym} -20 -300 0 0 {name=l46 lab=IB}
@@ -92,7 +94,7 @@ C {lab_pin.sym} 820 -270 0 1 {name=l63 lab=OAP}
 C {lab_pin.sym} 820 -300 0 1 {name=l64 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 0 {name=MN1 W=20 L=2 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l65 lab=RP}
-C {lab_pin.sym} 980 -300 0 0 {name=l66 lab=OAP}
+C {lab_pin.sym} 980 -300 0 0 {name=l66 lab=PGP}
 C {lab_pin.sym} 1020 -270 0 1 {name=l67 lab=DP}
 C {lab_pin.sym} 1020 -300 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -300 0 0 {name=CC1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
@@ -125,7 +127,7 @@ C {lab_pin.sym} 820 -70 0 1 {name=l89 lab=OAN}
 C {lab_pin.sym} 820 -100 0 1 {name=l90 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -100 0 0 {name=MN2 W=20 L=2 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l91 lab=RN}
-C {lab_pin.sym} 980 -100 0 0 {name=l92 lab=OAN}
+C {lab_pin.sym} 980 -100 0 0 {name=l92 lab=PGN}
 C {lab_pin.sym} 1020 -70 0 1 {name=l93 lab=DN}
 C {lab_pin.sym} 1020 -100 0 1 {name=l94 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CC2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
@@ -159,3 +161,11 @@ C {opin.sym} -400 -460 0 0 {name=p7 lab=TP}
 C {opin.sym} -400 -420 0 0 {name=p8 lab=TN}
 C {opin.sym} -400 -380 0 0 {name=p9 lab=TC}
 C {ipin.sym} -400 -340 0 0 {name=p10 lab=IB}
+C {opin.sym} -400 -300 0 0 {name=p11 lab=OAP}
+C {ipin.sym} -400 -260 0 0 {name=p12 lab=PGP}
+C {opin.sym} -400 -220 0 0 {name=p13 lab=OAN}
+C {ipin.sym} -400 -180 0 0 {name=p14 lab=PGN}
+C {opin.sym} -400 -140 0 0 {name=p15 lab=PCP}
+C {ipin.sym} -400 -100 0 0 {name=p16 lab=CGP}
+C {opin.sym} -400 -60 0 0 {name=p17 lab=PCN}
+C {ipin.sym} -400 -20 0 0 {name=p18 lab=CGN}
