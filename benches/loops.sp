@@ -14,7 +14,8 @@ vinn tpn cmi 0
 * every loop broken by a series voltage probe (+ on the driving side) and a shunt current probe, both zero at dc,
 * so each loop stays closed until its own probes are driven
 xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en
-+ sp sn fbp fbn o1p o1n fbip fbin cmo cmi_fc cmo1 cmi1 cmo2 cmi2 hodrel_loops
++ sp sn fbp fbn o1p o1n fbip fbin cmo cmi_fc cmo1 cmi1 cmo2 cmi2
++ oap pgp oan pgn pcp cgp pcn cgn hodrel_loops
 vbufp sp fbp dc 0 ac 0
 vbufn sn fbn dc 0 ac 0
 ibufp 0 sp dc 0 ac 0
@@ -33,6 +34,16 @@ vfcm1 cmo1 cmi1 dc 0 ac 0
 ifcm1 0 cmo1 dc 0 ac 0
 vfcm2 cmo2 cmi2 dc 0 ac 0
 ifcm2 0 cmo2 dc 0 ac 0
+
+* fb_gm: the local loop at each R2 end and the booster of each tail cascode
+voap oap pgp dc 0 ac 0
+ioap 0 oap dc 0 ac 0
+voan oan pgn dc 0 ac 0
+ioan 0 oan dc 0 ac 0
+vpcp pcp cgp dc 0 ac 0
+ipcp 0 pcp dc 0 ac 0
+vpcn pcn cgn dc 0 ac 0
+ipcn 0 pcn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -178,6 +189,23 @@ let l = ({$pv}.vx - i(vfcm2))/(1 - {$pv}.vx + i(vfcm2))
 let lr = real(l)
 let li = imag(l)
 wrdata loops_fcm2.dat lr li
+alter @ifcm2[acmag] = 0
+
+* fb_gm loops one at a time, named by their output port, every other loop closed
+foreach port oap oan pcp pcn
+  alter @v{$port}[acmag] = 1
+  ac dec 20 0.01 1g
+  let vx = v({$port})
+  set pv = $curplot
+  alter @v{$port}[acmag] = 0
+  alter @i{$port}[acmag] = 1
+  ac dec 20 0.01 1g
+  let l = ({$pv}.vx - i(v{$port}))/(1 - {$pv}.vx + i(v{$port}))
+  let lr = real(l)
+  let li = imag(l)
+  wrdata loops_fb_{$port}.dat lr li
+  alter @i{$port}[acmag] = 0
+end
 .endc
 
 .end

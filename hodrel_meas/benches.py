@@ -177,9 +177,18 @@ def measured(compute):
         return error
 
 
+# fb_gm loops, each opened alone at the port pair of its output: R2 ends, then tail boosters
+FB_END_LOOPS = ("loops_fb_oap.dat", "loops_fb_oan.dat")
+FB_BOOST_LOOPS = ("loops_fb_pcp.dat", "loops_fb_pcn.dat")
+
+
+def lowest_margin(folder, names):
+    return min(phase_margin(*loop_gain(folder / name)) for name in names)
+
+
 def buffer_margin(folder):
     """Lower phase margin of the two buffer loops, opened together in common mode and differentially."""
-    return min(phase_margin(*loop_gain(folder / name)) for name in ("loops_buf_cm.dat", "loops_buf_dm.dat"))
+    return lowest_margin(folder, ("loops_buf_cm.dat", "loops_buf_dm.dat"))
 
 
 def filter_margin(folder):
@@ -207,6 +216,8 @@ def loops(folder, environ):
         "cmfb_pm_deg": measured(lambda: common_mode_margin(folder)),
         "cmpar_gain": measured(lambda: largest_gain(*loop_gain(folder / "loops_cmpar.dat"))),
         "fcm_pm_deg": measured(lambda: filter_margin(folder)),
+        "fb_end_pm_deg": measured(lambda: lowest_margin(folder, FB_END_LOOPS)),
+        "fb_boost_pm_deg": measured(lambda: lowest_margin(folder, FB_BOOST_LOOPS)),
     }
 
 

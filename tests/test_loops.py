@@ -77,7 +77,8 @@ def test_sweep_that_stops_before_the_crossing_fails():
 
 # loops bench
 
-def loops_folder(folder, buffer_cm=5e6, buffer_dm=20e6, fcm=(4e6, 8e6, 2e6), cm_parasitic=0.05):
+def loops_folder(folder, buffer_cm=5e6, buffer_dm=20e6, fcm=(4e6, 8e6, 2e6), cm_parasitic=0.05,
+                 fb_end=(3e6, 6e6), fb_boost=(9e6, 4e6)):
     loop_file(folder / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_cm))
     loop_file(folder / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_dm))
     loop_file(folder / "loops_main.dat", FREQUENCY, two_pole(FREQUENCY, 1e4, 100.0, 8e6))
@@ -85,6 +86,10 @@ def loops_folder(folder, buffer_cm=5e6, buffer_dm=20e6, fcm=(4e6, 8e6, 2e6), cm_
     loop_file(folder / "loops_cmpar.dat", FREQUENCY, -two_pole(FREQUENCY, cm_parasitic, 1e3, 1e15))
     for index, pole in enumerate(fcm, start=1):
         loop_file(folder / f"loops_fcm{index}.dat", FREQUENCY, two_pole(FREQUENCY, 100.0, 1e3, pole))
+    for port, pole in zip(("oap", "oan"), fb_end):
+        loop_file(folder / f"loops_fb_{port}.dat", FREQUENCY, two_pole(FREQUENCY, 1e4, 100.0, pole))
+    for port, pole in zip(("pcp", "pcn"), fb_boost):
+        loop_file(folder / f"loops_fb_{port}.dat", FREQUENCY, two_pole(FREQUENCY, 3e3, 1e3, pole))
     op_file(folder / "gates.dat", {"p1": 1.8, "p1b": 0.0})
     return folder
 
@@ -127,6 +132,44 @@ def test_loops_bench_with_a_wrong_sign_loop_fails_only_that_figure(tmp_path):
     figures = loops(tmp_path, VDD)
     assert "check its sign" in str(figures["cmfb_pm_deg"])
     assert figures["main_dc_db"] == pytest.approx(80.0, abs=0.05)
+
+
+# fb_gm loops: the worse R2 end and the worse tail booster
+
+@pytest.mark.parametrize("fb_end, fb_boost", [((3e6, 6e6), (9e6, 4e6)), ((6e6, 3e6), (4e6, 9e6))])
+def test_loops_bench_takes_the_lower_margin_of_each_fb_gm_pair(tmp_path, fb_end, fb_boost):
+    figures = loops(loops_folder(tmp_path, fb_end=fb_end, fb_boost=fb_boost), VDD)
+    assert figures["fb_end_pm_deg"] == pytest.approx(exact_margin(1e4, 100.0, 3e6), abs=0.3)
+    assert figures["fb_boost_pm_deg"] == pytest.approx(exact_margin(3e3, 1e3, 4e6), abs=0.3)
+
+
+@pytest.mark.parametrize("name, figure, other", [
+    ("loops_fb_oan.dat", "fb_end_pm_deg", "fb_boost_pm_deg"),
+    ("loops_fb_pcp.dat", "fb_boost_pm_deg", "fb_end_pm_deg"),
+])
+def test_loops_bench_with_a_missing_fb_gm_loop_fails_that_figure(tmp_path, name, figure, other):
+    loops_folder(tmp_path)
+    (tmp_path / name).unlink()
+    figures = loops(tmp_path, VDD)
+    assert "file is missing" in str(figures[figure])
+    assert not isinstance(figures[other], MeasurementError)
+
+
+def test_loops_bench_with_a_garbled_fb_gm_loop_fails_that_figure(tmp_path):
+    loops_folder(tmp_path)
+    path = tmp_path / "loops_fb_oap.dat"
+    path.write_text(path.read_text().replace("e+", "x+", 1))
+    figures = loops(tmp_path, VDD)
+    assert isinstance(figures["fb_end_pm_deg"], MeasurementError)
+    assert figures["fb_boost_pm_deg"] == pytest.approx(exact_margin(3e3, 1e3, 4e6), abs=0.3)
+
+
+def test_loops_bench_with_a_wrong_sign_booster_fails_that_figure(tmp_path):
+    loops_folder(tmp_path)
+    loop_file(tmp_path / "loops_fb_pcn.dat", FREQUENCY, -two_pole(FREQUENCY, 3e3, 1e3, 4e6))
+    figures = loops(tmp_path, VDD)
+    assert "check its sign" in str(figures["fb_boost_pm_deg"])
+    assert figures["fb_end_pm_deg"] == pytest.approx(exact_margin(1e4, 100.0, 3e6), abs=0.3)
 
 
 def test_loops_bench_with_a_gate_off_the_rails_fails(tmp_path):

@@ -88,7 +88,8 @@ def test_an_unmeasured_figure_is_left_out_and_named(tmp_path, capsys):
     assert entry.main(["loops"], {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}) == 0
     captured = capsys.readouterr()
     printed = figures(captured.out)
-    assert set(printed) == {"buf_pm_deg", "main_pm_deg", "main_dc_db", "cmpar_gain", "fcm_pm_deg"}
+    assert set(printed) == {"buf_pm_deg", "main_pm_deg", "main_dc_db", "cmpar_gain", "fcm_pm_deg",
+                            "fb_end_pm_deg", "fb_boost_pm_deg"}
     assert "cmfb_pm_deg not measured" in captured.err
 
 
