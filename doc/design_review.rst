@@ -32,8 +32,8 @@ read its netlists and ran the step bench again, found cases 11 to 18 (second tab
      - high
      - Each feedback follower in its own n-well on its own source.
      - blk_fbgm prints the transfer against 1/R2 (fb_err_pct), held to 0.5 % by the row fb_transfer. With a local
-       loop at each R2 end it is -0.17 %, -0.08 % and -0.19 % at tt, ss_cold and ff_hot (signoff run of
-       24 Dec 2026, design notes).
+       loop at each R2 end and fb_gm at the chain's operating point it is -0.14 %, -0.11 % and -0.12 % at tt,
+       ss_cold and ff_hot (signoff sim of 25 Dec 2026 at commit 9dd8a09, design notes).
    * - 3
      - The first filter cell sat at another common mode than the others, so the filter gain fell to 1.3 to 2.3.
      - high
@@ -165,7 +165,9 @@ Review of the first circuit
        their working current when O1 is high.
      - loops prints cmfb_pm_deg for the whole common-mode loop only while the parasitic path's gain (cmpar_gain,
        row cm_parasitic, 0.5) stays below 1; the row fcout_restart starts the first stage from O1P = O1N = VDD at
-       ss_cold and requires the output common mode back within 0.75 to 0.85 V.
+       ss_cold and requires the output common mode back within 0.75 to 0.85 V. The local loops and the tail
+       boosters of fb_gm are opened one at a time at their own ports by loops, rows fb_end_pm and fb_boost_pm
+       (55 degrees).
    * - 16
      - Noise of 44.4 to 46.9 nV/rtHz: the buffer loads and the 1:4 split of fc_out.
      - medium

@@ -174,6 +174,67 @@ ss_cold and ff_hot. ff_hot is the closest to the row. blk_fbgm gives a transfer 
 and the charge at each R2 end as -11, -18 and 0.1 fF, net of R2's own and of the local loop's delay (row
 fb_end_charge, 30 fF).
 
+## Loops of fb_gm without ports
+
+The local loop at each R2 end and the booster of each tail cascode (previous section) were closed inside fb_gm, so no
+bench read their margins. fb_gm now brings each loop out at the gate that its output drives:
+
+| Loop | Output port | Input port |
+|---|---|---|
+| R2 end, RP side | OAP (amplifier output with CC1) | PGP (gate of MN1) |
+| R2 end, RN side | OAN | PGN (gate of MN2) |
+| Tail booster, MT1 side | PCP (drain of MB1) | CGP (gate of MTC1) |
+| Tail booster, MT2 side | PCN | CGN (gate of MTC2) |
+
+The subcircuit cfia closes them for the benches that place the first stage alone, and cfia_loops brings them out.
+hodrel_loops places cfia_loops and brings them out with the chain's other port pairs, and hodrel closes them. The
+loops bench opens one of the four at a time with every other loop closed and prints fb_end_pm_deg and
+fb_boost_pm_deg, each the worse of its two sides (rows fb_end_pm and fb_boost_pm, 55 degrees). Both sides agree
+within 0.9 degrees.
+
+| Corner | R2 end: margin (deg) | crossing (MHz) | gain at DC (dB) | Booster: margin (deg) | crossing (MHz) | gain at DC (dB) |
+|---|---|---|---|---|---|---|
+| tt | 75.2 | 11.5 | 78.6 | 87.4 | 7.0 | 32.1 |
+| ss_cold | 84.7 | 9.2 | 77.8 | 89.9 | 5.2 | 30.3 |
+| ff_hot | 67.1 | 13.8 | 78.7 | 78.0 | 8.2 | 32.0 |
+
+The ports only rename nets, and the circuit is unchanged. Before (commit 68a6865) and after (commit 9dd8a09) the
+loops bench gives the same buf_pm_deg, main_pm_deg, main_dc_db, cmfb_pm_deg and fcm_pm_deg to the printed digits,
+cmpar_gain stays at 0.371, 0.450 and 0.461 at tt, ss_cold and ff_hot, and noise at tt stays at 25.47 nV/rtHz. These
+are single-corner runs of signoff sim on 25 Dec 2026, with fe_core from its extraction and every other cell from its
+schematic.
+
+In fc_out no loop passes through two or more gates apart from the CMFB, which already has its port pair (CMO, CMI).
+Its replica bias stacks are diodes fed by mirrors, so fc_out got no new ports.
+
+## fb_gm block bench at half its bias
+
+blk_fbgm fed an ideal 2 uA into one node that held the bias diodes of both its fb_gm copies, the one for the transfer
+and the one for the common-mode current. Each copy therefore ran at 1 uA, with its tails and local amplifiers at half
+their current. The same deck with 4 uA into that node gives c_end_ff = +9.26 fF and fb_err_pct = -0.115 % at tt,
+where it gave -11.32 fF and -0.166 %, and the present deck with an ideal 1 uA, the gates at 0.8 V and the drains at
+0.43 V gives the old figures to five digits (plain ngspice on the decks that signoff wrote at tt, with its start-up
+settings, 25 Dec 2026). The blk_fbgm figures in the section on the parasitic common-mode loop came
+from that deck.
+
+Fix: the bench places the chain (hodrel with static choppers, RST_N low) and stops if a chopper gate is not at a
+rail in its .op. Each fb_gm copy takes its own output of a separate iref, so it has the chain's bias at every
+corner. The gate common mode is set to the chain's first-stage common mode and the drains to the chain's summing
+nodes (DSN for DP, DSP for DN), and the side taps carry their boost capacitors. The
+chain's own fb_gm cannot be measured in place, since its gates are held by the main loop and its drain currents
+share the summing nodes with fe_core and fc_out. At every corner the copy's RP sits within 0.5 uV of the chain's.
+
+| Figure | Before tt | ss_cold | ff_hot | After tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gate common mode (V) | 0.800 | 0.800 | 0.800 | 0.796 | 0.753 | 0.840 |
+| drains (V) | 0.430 | 0.430 | 0.430 | 0.349 | 0.289 | 0.406 |
+| fb_err_pct (%) | -0.166 | -0.077 | -0.188 | -0.138 | -0.107 | -0.119 |
+| c_end_ff (fF) | -11.3 | -18.5 | 0.14 | 9.2 | -0.4 | 14.5 |
+| common-mode current (nS) | 0.042 | 0.060 | 0.234 | 0.059 | 0.073 | 0.434 |
+
+Both rows stay met (fb_transfer 0.5 %, fb_end_charge 30 fF). Runs of signoff sim of blk_fbgm on 25 Dec 2026, before
+at commit 68a6865 and after at commit 9dd8a09.
+
 ## Clock divider in the chain transients
 
 The first clkgen, built from the kit's flip-flops, double-toggled PH at some clock edges in the chain transients at
