@@ -16,7 +16,7 @@ vinn tpn cmi -5u
 * the chain biases the core from iref and holds its summing nodes, taps and gates; the buffer loops are broken by
 * a series voltage probe and a shunt current probe, both zero at dc
 xdut vdd vss inp inn outp outn clk rst_n chop_en boost_en
-+ sp sn fbp fbn o1p o1n o1p o1n cmo cmo cm1 cm1 cm2 cm2 hodrel_loops
++ sp sn fbp fbn o1p o1n o1p o1n cmo cmo cm1 cm1 cm2 cm2 pgp pgp pgn pgn cgp cgp cgn cgn hodrel_loops
 vbufp sp fbp dc 0 ac 0
 vbufn sn fbn dc 0 ac 0
 ibufp 0 sp dc 0 ac 0
