@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: review common-mode all netlist layout extracted layout-png schematics test chain crossings mismatch clean
+.PHONY: review common-mode all netlist layout extracted layout-png schematics test chain crossings mismatch idle-draw clean
 
 all: netlist
 
@@ -43,14 +43,37 @@ schematics:
 	python3 xschem/gen/gen_fcm.py xschem/fcm.sch
 	python3 xschem/gen/gen_fc_out.py xschem/fc_out.sch
 
-test:
+# python packages from the pinned list, and the tools that each job calls
+PIP := python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+CHAIN_TOOLS := xschem ngspice magic signoff
+TEST_TOOLS := python3
+
+define need_tools
+	@for tool in $(1); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not installed, and make $@ needs it"; exit 1; }; \
+	done
+endef
+
+.PHONY: python-packages
+python-packages:
+	$(call need_tools,python3)
+	@$(PIP) || { echo "error: pip could not install requirements.txt"; exit 1; }
+
+test: python-packages
+	$(call need_tools,$(TEST_TOOLS))
 	python3 -m pytest -q tests
 
-# main job: the chain at tt (gain, gain loss, offset, noise, supply current)
-chain: netlist extracted
-	signoff sim signoff/hodrel.toml step --corner tt
-	signoff sim signoff/hodrel.toml idle --corner tt
-	signoff sim signoff/hodrel.toml noise --corner tt
+# main job: the nominal chain at tt (gain, gain loss, offset, supply current, noise); the mismatch runs are in CI
+# and in make mismatch and make idle-draw
+chain: python-packages
+	$(call need_tools,$(CHAIN_TOOLS))
+	$(MAKE) --no-print-directory netlist extracted
+	@echo "step at tt: two chain transients of 1.3 ms (75 kOhm and 0 Ohm sources), about 6 CPU-minutes"
+	signoff sim signoff/hodrel.toml step --corner tt --out build/chain/step
+	@echo "idle at tt: one chain transient of 1.6 ms, nominal only, about 4 CPU-minutes"
+	signoff sim signoff/hodrel.toml idle --corner tt --samples 0 --out build/chain/idle
+	@echo "noise at tt: .noise of the first stage with static choppers, well under a minute"
+	signoff sim signoff/hodrel.toml noise --corner tt --out build/chain/noise
 
 # runs too long for CI, recorded in doc/records
 BLOCKS := blk_iref blk_clkgen blk_nonov blk_chop blk_gmc blk_filt blk_fe blk_fbgm blk_fcout
@@ -72,6 +95,21 @@ mismatch: netlist extracted
 	    echo "$$(basename $$run) $$(grep -h '^gain = ' $$run/post.log 2>/dev/null || echo 'no value')"; \
 	  done; \
 	} 2>&1 | tee doc/records/mismatch.txt
+
+# idle on a second draw of mismatch samples, which CI never runs, so that no plateau is sized on CI's own seeds
+IDLE_DRAW_SEED := 20261225
+
+idle-draw: netlist extracted
+	@mkdir -p doc/records
+	{ echo "written by make idle-draw at commit $$(git rev-parse --short HEAD): idle on 10 mismatch samples at tt and"; \
+	  echo "ss_cold drawn with seed $(IDLE_DRAW_SEED), which CI does not use"; \
+	  signoff sim signoff/hodrel.toml idle --corner tt,ss_cold --samples 10 --seed $(IDLE_DRAW_SEED) --out build/idle-draw; \
+	  echo "figures of each run:"; \
+	  for run in build/idle-draw/spec/idle/*/; do \
+	    echo "$$(basename $$run) $$(grep -hE '^(offset_uv|ripple_mv|stage1_offset_uv) = ' $$run/post.log 2>/dev/null | tr '\n' ' ' || true)"; \
+	    grep -h 'hodrel_meas' $$run/post.log 2>/dev/null || true; \
+	  done; \
+	} 2>&1 | tee doc/records/idle-draw.txt
 
 # review runs of the design review, one log each, gathered into doc/records/review.txt (make -j3 review)
 REVIEW_RUNS := class_a step_cap boost_cap

@@ -64,7 +64,7 @@ foreach d $ndev
 end
 save v(sp) v(sn) v(inp) v(inn) v(cmi) i(vbufp) i(vbufn)
 
-dc vcmi 0.75 0.95 0.01
+dc vcmi 0.75 0.95 0.025
 
 * margin of each device over its vdsat, in mV, and the worst at each input common mode
 let worst = 1e9 + 0*v(cmi)
@@ -83,9 +83,9 @@ end
 let track = abs((v(sp) - v(sn))/(v(inp) - v(inn)) - 1)
 
 * the window: the run of sweep points around 0.85 V where every device keeps a margin over vdsat; the sweep
-* stops 100 mV either side, since every point is a whole operating point of the chain
+* takes 25 mV steps and stops 100 mV either side, since every point is a whole operating point of the chain
 let points = length(worst)
-let centre = 10
+let centre = 4
 if worst[centre] le 0
   echo "error: a device is out of saturation at vcmi = 0.85 V"
   print worst[centre]
@@ -110,8 +110,8 @@ let vcmi_high_v = v(cmi)[high]
 let window_low_mv = 1e3*(0.85 - vcmi_low_v)
 let window_high_mv = 1e3*(vcmi_high_v - 0.85)
 let margin_085_mv = worst[centre]
-let margin_080_mv = worst[centre - 5]
-let margin_090_mv = worst[centre + 5]
+let margin_080_mv = worst[centre - 2]
+let margin_090_mv = worst[centre + 2]
 print vcmi_low_v vcmi_high_v window_low_mv window_high_mv margin_085_mv margin_080_mv margin_090_mv
 
 * margin just outside the window, and the buffers' tracking error inside it
@@ -132,9 +132,9 @@ print edge_low_margin_mv edge_high_margin_mv track_low_pct track_085_pct track_h
 
 * every device's margin at 0.80, 0.85 and 0.90 V
 foreach d $pdev $plvt $ndev
-  let at080 = m_{$d}[centre - 5]
+  let at080 = m_{$d}[centre - 2]
   let at085 = m_{$d}[centre]
-  let at090 = m_{$d}[centre + 5]
+  let at090 = m_{$d}[centre + 2]
   echo "margin x$d $&at080 $&at085 $&at090 mV at 0.80 0.85 0.90 V"
 end
 
