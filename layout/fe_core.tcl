@@ -8,10 +8,25 @@ set pitch 0.8
 set gap 0.8
 set margin 0.9
 
-# n-side nets take the right spine column, every other net the left one
-set right_nets {XN FBN CA2 CB2 CG2 T2 D2 BO2 SL2A SL2B ZB2 SN DN BN TN INN}
+# mirror partners, the left-hand net first
+set mirror {
+    XP XN BP BN BO1 BO2 ZB1 ZB2 SP SN DP DN TP TN INP INN T1 T2 D1 D2 CG1 CG2 CA1 CA2 CB1 CB2 FBP FBN
+    SL1A SL2A SL1B SL2B RL1AM RL2AM RL1BM RL2BM
+}
+dict for {left right} $mirror { dict set mirror $right $left }
+
+# spine columns from the core's edge outward, "-" for an empty one and a list for nets that share a column at
+# different heights. The right-hand edge repeats them mirrored, with VSS again, and the other nets of both halves
+# keep their left-hand spine only. A net with tracks in one channel takes no spine.
+set spine_columns {VSS T1 XP BP TP - D1 SL1A CG1 SL1B BO1 SP INP - VSS RC PB TC BSTB BST VDD}
 
 proc um {value} { return [format %.3fum $value] }
+
+# pins of an item right of the centre line are mirrored, so that both halves reach their tracks alike
+proc across {x width offset} {
+    if {$x + $width / 2.0 > 0} { return [expr {$x + $width - $offset}] }
+    return [expr {$x + $offset}]
+}
 
 proc paint_box {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -150,11 +165,12 @@ proc mos {name model w l nf drain gate source x y} {
     set ygate [expr {$dy + $py1 - 0.03}]
     paint_box m1 [expr {$x + 0.1}] $ygate [expr {$x + $slot - 0.1}] [expr {$ygate + 0.32}]
     set ygate [expr {$ygate + 0.16}]
-    via_stack [expr {$x + 0.5}] $ygate m1 m2
+    set xgate [across $x $slot 0.5]
+    via_stack $xgate $ygate m1 m2
 
-    pin $gate [expr {$x + 0.5}] $ygate m2
-    pin $drain [expr {$x + 0.5 + $pitch}] $ydrain m2
-    pin $source [expr {$x + 0.5 + 2 * $pitch}] $ysource m2
+    pin $gate $xgate $ygate m2
+    pin $drain [across $x $slot [expr {0.5 + $pitch}]] $ydrain m2
+    pin $source [across $x $slot [expr {0.5 + 2 * $pitch}]] $ysource m2
     return $slot
 }
 
@@ -177,8 +193,10 @@ proc res {name l top bottom x y} {
     }
     if {$top ne ""} {
         via_stack $xc $ytop m1 m2
-        paint_box m2 [expr {$xc - 0.185}] [expr {$ytop - 0.185}] [expr {$xc + 0.9}] [expr {$ytop + 0.185}]
-        pin $top [expr {$xc + 0.8}] $ytop m2
+        set xpin [expr {$xc > 0 ? $xc - 0.8 : $xc + 0.8}]
+        paint_box m2 [expr {min($xc, $xpin) - 0.185}] [expr {$ytop - 0.185}] \
+            [expr {max($xc, $xpin) + 0.185}] [expr {$ytop + 0.185}]
+        pin $top $xpin $ytop m2
     }
     return $result
 }
@@ -194,6 +212,10 @@ proc cap {name w top bottom x y} {
     lassign [extent [dict get $geometry via3]] v1 - v3
     set xtop [expr {$dx + $c1 + 0.3}]
     set xbottom [expr {$dx + ($v1 + $v3) / 2.0}]
+    if {$x + [cap_width $w] / 2.0 > 0} {
+        set xtop [expr {$dx + $c3 - 0.3}]
+        set xbottom [expr {2 * $dx + $x1 + $x2 - $xbottom}]
+    }
     set ytop [expr {$dy + $c2 + 0.3}]
     set ybottom [expr {$dy + $y1 + 0.2}]
     paint_box m4 [expr {$xtop - 0.2}] [expr {$ytop - 0.2}] [expr {$xtop + 0.2}] [expr {$ytop + 0.2}]
@@ -216,12 +238,14 @@ proc ring {kind net x1 y1 x2 y2} {
         paint_box $layer [expr {$c - $e}] $b $c $d
     }
     if {$kind eq "n"} { paint_box nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}] }
-    via_stack [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] m1 m2
-    pin $net [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] m2
+    set xpin [across $x1 [expr {$x2 - $x1}] 0.3]
+    via_stack $xpin [expr {$y1 + 0.3}] m1 m2
+    pin $net $xpin [expr {$y1 + 0.3}] m2
 }
 
 # row items: {mos NAME MODEL W L NF D G S}, {res NAME L TOP BOTTOM}, {pair NAME L NET NET},
-# {dummy NAME L}, {cap NAME W TOP BOTTOM}, {ring n|p NET} ... {end}, {space W}, {mid}
+# {dummy NAME L}, {cap NAME W TOP BOTTOM}, {ring n|p NET} ... {end}, {space W}, {mid}, and {tracks ...}, the
+# channel below from the bottom up, with {LEFT RIGHT} for mirror nets that share a track and - for an empty one
 proc item_width {item} {
     switch [lindex $item 0] {
         mos { return [mos_width {*}[lrange $item 2 5]] }
@@ -301,13 +325,17 @@ proc draw_row {items x y} {
 set top fe_core
 load $top
 
-# rows from the bottom up: caps and nulling resistors, load resistors, R1, followers, n devices, buffers, p devices
+# rows from the bottom up: caps and nulling resistors, load resistors, R1, followers, n devices, buffers, p devices.
+# XP and XN have mirror neighbours in every channel and never lie next to a buffer output. The empty track between
+# an input and VSS keeps the input's capacitance to ground down.
 set rows {
   {
+    {tracks {XP XN} - VSS {BP BN} {ZB1 ZB2} {BO1 BO2}}
     {ring p VSS} {res XRZ1 20 VSS ZB1} {end} {cap XCO1 22 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid}
     {space 3} {cap XCB2 2 XN BN} {cap XCO2 22 BO2 ZB2} {ring p VSS} {res XRZ2 20 VSS ZB2} {end}
   }
   {
+    {tracks {RL1AM RL2AM} {RL1BM RL2BM} {SL1A SL2A} {SL1B SL2B} VSS}
     {ring p VSS} {dummy XRD4 5}
     {pair XRL1A0 5 VSS RL1AM} {pair XRL1B0 5 VSS RL1BM} {pair XRL1B1 5 VSS RL1BM} {pair XRL1A1 5 VSS RL1AM}
     {pair XRL1A2 5 VSS RL1AM} {pair XRL1B2 5 VSS RL1BM} {pair XRL1B3 5 VSS RL1BM} {pair XRL1A3 5 VSS RL1AM}
@@ -321,6 +349,7 @@ set rows {
     {dummy XRD5 5} {end}
   }
   {
+    {tracks RC VSS SP SN}
     {ring p VSS} {dummy XRD0 5} {dummy XRD1 5}
     {pair XR1P0 5 SP RC} {pair XR1N0 5 RC SN} {pair XR1N1 5 RC SN} {pair XR1P1 5 SP RC}
     {pair XR1P2 5 SP RC} {pair XR1N2 5 RC SN} {pair XR1N3 5 RC SN} {pair XR1P3 5 SP RC} {mid}
@@ -329,12 +358,17 @@ set rows {
     {dummy XRD2 5} {dummy XRD3 5} {end}
   }
   {
+    {tracks VSS DP SP BO1 BO2 SN DN VSS}
     {ring n SP} {mos XMF1_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DP BO1 SP} {end} {space 1.5}
     {ring n SN} {mos XMF2_0 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DN BO2 SN} {mid}
     {mos XMF2_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DN BO2 SN} {end} {space 1.5}
     {ring n SP} {mos XMF1_1 sky130_fd_pr__pfet_01v8_lvt 10 0.5 10 DP BO1 SP} {end}
   }
   {
+    {tracks
+      {SL1A SL2A} {D1 D2} {SL1B SL2B} {BO1 BO2} VSS {TP TN} {BP BN} VSS - XP {CG1 CG2} XN - VSS {INP INN} VSS
+      IB PB TC BST BSTB P1 P2
+    }
     {ring p VSS}
     {mos XMNB sky130_fd_pr__nfet_01v8 4 4 1 IB IB VSS}
     {mos XMNM sky130_fd_pr__nfet_01v8 20 4 1 PB IB VSS}
@@ -361,6 +395,7 @@ set rows {
     {end}
   }
   {
+    {tracks BO1 CA1 CB1 CG1 D1 FBP T1 XP}
     {ring n T1}
     {mos XMA1_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA1 XP T1}
     {mos XMB1_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB1 FBP T1}
@@ -374,6 +409,7 @@ set rows {
     {end}
   }
   {
+    {tracks BO2 CA2 CB2 CG2 D2 FBN T2 XN}
     {ring n T2}
     {mos XMCD2 sky130_fd_pr__pfet_01v8_lvt 2 2 1 CG2 CG2 T2}
     {mos XMC2A_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D2 CG2 CA2}
@@ -387,6 +423,7 @@ set rows {
     {end}
   }
   {
+    {tracks RC PB TC BST BSTB VSS {BP BN} {TP TN} VSS - XP {T1 T2} XN - VSS {INP INN} VDD P1B P2B}
     {ring n VDD}
     {mos XMPD sky130_fd_pr__pfet_01v8 10 2 4 PB PB VDD}
     {mos XMFT sky130_fd_pr__pfet_01v8 10 2 16 RC PB VDD}
@@ -406,16 +443,21 @@ set rows {
   }
 }
 
-# place every row above its own channel, one channel track per net
+# place every row above its own channel, with the tracks that its {tracks} item lists
 set y 0
 set channels {}
 foreach items $rows {
+    set order [lrange [lsearch -inline -index 0 $items tracks] 1 end]
+    set items [lsearch -all -inline -not -index 0 $items tracks]
     set nets [row_nets $items]
     set tracks {}
     set track_y [expr {$y + 0.8}]
-    foreach net $nets {
-        dict set tracks $net $track_y
+    foreach level $order {
+        foreach net [lsearch -all -inline -not $level -] { dict lappend tracks $net $track_y }
         set track_y [expr {$track_y + $pitch}]
+    }
+    foreach net $nets {
+        if {![dict exists $tracks $net]} { error "no track for $net below [lindex $items 1]" }
     }
     set base [expr {$track_y + 0.4}]
 
@@ -431,10 +473,11 @@ foreach items $rows {
         ring $kind $net $x1 $base $x2 [expr {$row_top + 1.4}]
     }
 
+    # every pin drops to the highest track of its net
     set spans {}
     foreach item $pins {
         lassign $item net x py layer
-        set ty [dict get $tracks $net]
+        set ty [tcl::mathfunc::max {*}[dict get $tracks $net]]
         if {$layer eq "m4"} {
             paint_box m4 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] $py
             via_stack $x $ty m2 m4
@@ -450,50 +493,90 @@ foreach items $rows {
             dict set spans $net [list $x $x]
         }
     }
+
+    # a track runs at least as far as the mirror image of its partner's, or of its own for a net of both halves
+    set mirrored {}
     dict for {net span} $spans {
-        lappend channels [list $net [dict get $tracks $net] {*}$span]
+        set partner [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}]
+        lassign $span x1 x2
+        if {[dict exists $spans $partner]} {
+            lassign [dict get $spans $partner] a b
+            set x1 [expr {min($x1, -$b)}]
+            set x2 [expr {max($x2, -$a)}]
+        }
+        dict set mirrored $net [list $x1 $x2]
+    }
+    set spans $mirrored
+
+    dict for {net levels} $tracks {
+        foreach ty $levels {
+            if {$ty == [tcl::mathfunc::max {*}$levels] && [dict exists $spans $net]} {
+                lappend channels [list $net $ty {*}[dict get $spans $net]]
+            } else {
+                lappend channels [list $net $ty]
+            }
+        }
     }
     set y [expr {$row_top + 3.0}]
 }
 
-# spines join the tracks of one net across channels, at the left or right edge
+# spines join the tracks of one net across channels, in mirrored columns at the two edges
 load $top
 select top cell
 lassign [box values] left - right
 select clear
-set left [expr {[magic::i2u $left] - 1.0}]
-set right [expr {[magic::i2u $right] + 1.0}]
+set edge [expr {max(-[magic::i2u $left], [magic::i2u $right]) + 1.0}]
 set count {}
 foreach track $channels { dict incr count [lindex $track 0] }
 set spine {}
-set next_left $left
-set next_right $right
-dict for {net n} $count {
-    if {$n < 2} continue
-    if {$net in $right_nets} {
-        set next_right [expr {$next_right + $pitch}]
-        dict set spine $net $next_right
-    } else {
-        set next_left [expr {$next_left - $pitch}]
-        dict set spine $net $next_left
+set column 0
+foreach nets $spine_columns {
+    incr column
+    set x [expr {$edge + $column * $pitch}]
+    foreach net [lsearch -all -inline -not $nets -] {
+        if {[dict exists $mirror $net]} {
+            dict set spine $net [expr {-$x}]
+            dict set spine [dict get $mirror $net] $x
+        } elseif {$net eq "VSS"} {
+            dict lappend spine VSS [expr {-$x}] $x
+        } else {
+            dict set spine $net [expr {-$x}]
+        }
     }
 }
+
+# tracks run out to their spines, and a shield track with no pin spans the core
 set low {}
 set high {}
 foreach track $channels {
     lassign $track net ty x1 x2
-    if {[dict exists $spine $net]} {
-        set xs [dict get $spine $net]
-        set x1 [expr {min($x1, $xs)}]
-        set x2 [expr {max($x2, $xs)}]
-        via_stack $xs $ty m2 m3
-        if {![dict exists $low $net] || $ty < [dict get $low $net]} { dict set low $net $ty }
-        if {![dict exists $high $net] || $ty > [dict get $high $net]} { dict set high $net $ty }
+    if {$x1 eq ""} {
+        lassign [dict get $spine $net] x1 x2
+    }
+    if {[dict exists $spine $net] && [dict get $count $net] > 1} {
+        foreach xs [dict get $spine $net] {
+            set x1 [expr {min($x1, $xs)}]
+            set x2 [expr {max($x2, $xs)}]
+            via_stack $xs $ty m2 m3
+            set key [list $net $xs]
+            if {![dict exists $low $key] || $ty < [dict get $low $key]} { dict set low $key $ty }
+            if {![dict exists $high $key] || $ty > [dict get $high $key]} { dict set high $key $ty }
+        }
     }
     paint_box m2 [expr {$x1 - 0.185}] [expr {$ty - 0.2}] [expr {$x2 + 0.185}] [expr {$ty + 0.2}]
 }
-dict for {net xs} $spine {
-    paint_box m3 [expr {$xs - 0.17}] [expr {[dict get $low $net] - 0.17}] [expr {$xs + 0.17}] [expr {[dict get $high $net] + 0.17}]
+
+# both spines of a mirrored pair span the same height, although pair 1 ends a row below pair 2
+dict for {key ty} $low {
+    lassign $key net xs
+    set y1 $ty
+    set y2 [dict get $high $key]
+    set partner [list [expr {[dict exists $mirror $net] ? [dict get $mirror $net] : $net}] [expr {-$xs}]]
+    if {[dict exists $low $partner]} {
+        set y1 [expr {min($y1, [dict get $low $partner])}]
+        set y2 [expr {max($y2, [dict get $high $partner])}]
+    }
+    paint_box m3 [expr {$xs - 0.17}] [expr {$y1 - 0.17}] [expr {$xs + 0.17}] [expr {$y2 + 0.17}]
 }
 
 # port labels on the first track of each port net
@@ -501,7 +584,7 @@ set ports {VDD VSS INP INN P1 P1B P2 P2B FBP FBN SP SN DP DN TP TN TC BST IB}
 foreach net $ports {
     foreach track $channels {
         lassign $track name ty x1
-        if {$name eq $net} {
+        if {$name eq $net && $x1 ne ""} {
             paint_box m2 [expr {$x1 - 1.6}] [expr {$ty - 0.2}] $x1 [expr {$ty + 0.2}]
             box [um [expr {$x1 - 1.2}]] [um $ty] [um [expr {$x1 - 1.2}]] [um $ty]
             label $net c metal2
