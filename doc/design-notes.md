@@ -432,6 +432,36 @@ the schematic (plain ngspice, one process at a time). The chain therefore simula
 transistor's parallel fingers merged into one device of the summed width with nf fingers, and the sum of their
 junctions at each node (layout/merge_fingers.py, run by `make extracted`). Every capacitor of the extraction is kept.
 
+The first drawing coupled the two inputs unequally. Its spines stood in the order in which the nets were met, so
+the XP spine ran beside BO1 for about 150 um while no buffer output ran beside XN, and the channel tracks, sorted by
+name, put VSS beside XN but not XP, and BST beside BP but not BN. After chopping, a coupling from an input to its own
+buffer output or to a switching net becomes gain error and offset, so each mirrored pair must match. The layout
+script now lists the tracks of every channel and lets mirror nets of the two halves share a track. It mirrors the
+pins of the devices right of the centre line, runs each track at least as far as its partner's mirror image, and
+sets the spines in mirrored columns of equal height at both edges. Neither input runs next to a buffer output or to
+VSS.
+
+| Coupling (fF) | First drawing | Mirrored wiring |
+|---|---|---|
+| XP to BO1, XN to BO2 | 12.97, 1.57 | 0.37, 0.37 |
+| XP to BO2, XN to BO1 | 0.34, 0.09 | 0.33, 0.11 |
+| XP to VSS, XN to VSS | 29.90, 42.35 | 43.72, 43.74 |
+| BP to BST, BN to BST | 9.97, 4.41 | 1.71, 1.68 |
+| XP to XN | 12.75 | 5.95 |
+| XP, XN to every other net | 183.3, 181.4 | 185.0, 183.9 |
+| BP, BN to every other net | 75.6, 71.6 | 81.3, 80.7 |
+
+Of all mirrored pairs of couplings, 47 differed by more than 10 % at over 2 fF in the first drawing and one does
+now, SP and SN to VSS (81.2 and 67.1 fF, against 77.0 and 61.8 fF before). It comes from the placement of the
+followers, whose MF1 halves stand at the ends of their row in n-wells and tap rings of their own, while both MF2
+halves share one well in the centre. A trial extraction with the MF2 well split in two the same way, which was not
+kept, gave 74.1 fF for SN. The core grew from 51860 to 53793 um2 and its wiring from 3376 to 3579 fF. The buffer loops
+keep 62.9, 65.4 and 61.3 degrees at tt, ss_cold and ff_hot (core_loops, against 62.7, 65.3 and 61.1 before), and
+blk_fe at ff_hot gives a buffer unity-gain frequency of 2.92 MHz (2.94 before) at an unchanged 36.5 dB at DC. The
+couplings come from `make layout extracted` and the margins from `signoff run signoff/fe_core.toml` (SIGNOFF PASS),
+both at commit 0f2472f against commit f15c960 for the first drawing, and blk_fe from `signoff sim
+signoff/hodrel.toml blk_fe --corner ff_hot` on each, 25 Dec 2026.
+
 ## First-stage core offset
 
 The static first stage has a gain of 500, so a core offset of a few millivolts takes its output to a rail, and the
