@@ -99,6 +99,51 @@ The chain gain now depends much less on the thermopile common mode. `make common
 b9dfa15 gave 1964.1 and 1984.7, 1.0 % per 100 mV. Before, the pair's Vds, and with it its gds and the loop gain,
 followed the input common mode.
 
+## Pair cascodes out of saturation at the reference's own bias
+
+blk_fe once biased fe_core from an ideal 2 uA and held its summing nodes at 0.43 V and its R2 taps at 1.2 V. The
+chain's reference gives 1.41, 1.95 and 2.61 uA at ss_cold, tt and ff_hot, and in the chain the summing nodes sit at
+0.29, 0.35 and 0.41 V. blk_fe and core_loops now run the core inside the chain with static choppers (RST_N low), fed
+from iref, so every node around the core comes from its neighbours. blk_fe sweeps the thermopile common mode from
+0.75 to 0.95 V in 25 mV steps, and every step is an operating point of the whole chain.
+
+At ff_hot the diode-side cascodes MC1A and MC2A then kept 7.8 mV over Vdsat at a thermopile common mode of 0.85 V and
+were in triode at 0.80 V (window_low_mv 0), and the output-side cascodes MC1B and MC2B kept about 20 mV. The pair
+held 166 mV there, but only 97 mV at ss_cold.
+
+Cause: the cascode gates hang from the tails through the diodes MCD1 and MCD2, so the pair's Vds is the diode's Vsg
+less the cascode's. The diode's source D1 side is fixed by the load (its Vgs plus 4 kOhm times the current, 0.68 V at
+ff_hot), while CA1 follows the input, so a W1 L2 diode at half of IB gave the pair more than it needs and left the
+cascodes short at the hot, fast corner, where the load's Vgs and the diode's overdrive are both large.
+
+Fix: MCD1 and MCD2 are W2 L2, which moves about 70 mV from the pairs to the cascodes. Trials on the schematic in the
+chain (blk_fe, signoff sim of 25 Dec 2026) gave these worst margins at 0.80 V:
+
+| MCD | tt | ss_cold | ff_hot | Limiting device |
+|---|---|---|---|---|
+| W1 L2 | 133.5 | 95.5 | -36.4 | MC1A at ff_hot |
+| W1.5 L2 | 95.9 | 66.6 | 7.8 | MC1A at ff_hot |
+| W2 L2 | 71.6 | 48.3 | 38.3 | pair at tt and ss_cold, MC1A at ff_hot |
+| W4 L2 | 26.5 | 15.2 | 37.1 | pair |
+| W2 L1 | 3.9 | 2.1 | 7.8 | pair |
+
+On the extracted core with W2 L2 (signoff sim of blk_fe, 25 Dec 2026, commit 44b3ed9):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| window_low_mv, W1 L2 then W2 L2 | 100, 100 | 100, 100 | 0, 90 |
+| window_high_mv | 100, 100 | 100, 100 | 100, 100 |
+| margin_085_mv | 135.2, 72.9 | 97.0, 49.6 | 7.8, 85.9 |
+| margin_080_mv | 133.7, 71.6 | 95.7, 48.4 | -37.1, 37.7 |
+| buf_dc_db | 41.8, 39.5 | 36.5, 34.4 | 33.1, 36.5 |
+
+The sweep ends 100 mV either side of 0.85 V, so 100 mV means the whole sweep. The rows fe_window_low and
+fe_window_high now ask for 50 mV and fe_margin for 30 mV at 0.85 V. The buffer loops lose 2 dB at tt and ss_cold,
+where the pair moves nearer its own edge, and gain 3.4 dB at ff_hot, where the output-side cascode leaves the triode
+edge. In the chain, core_loops gives 62.5, 64.7 and 62.1 degrees at tt, ss_cold and ff_hot with the W1 L2 diodes.
+The core alone with an ideal 2.61 uA and its inputs on ideal sources had given 49.9 degrees at ff_hot, but there the
+inputs carried no source resistance and the summing nodes were held by sources.
+
 ## Feedback pair tails shunted R2
 
 The first-stage gain was 446 at tt and 286 at ss_cold in a static .op of cfia, against 500.
