@@ -112,7 +112,7 @@ were in triode at 0.80 V (window_low_mv 0), and the output-side cascodes MC1B an
 held 166 mV there, but only 97 mV at ss_cold.
 
 Cause: the cascode gates hang from the tails through the diodes MCD1 and MCD2, so the pair's Vds is the diode's Vsg
-less the cascode's. The diode's source D1 side is fixed by the load (its Vgs plus 4 kOhm times the current, 0.68 V at
+less the cascode's. The cascode's drain D1 is fixed by the load (its Vgs plus 4 kOhm times the current, 0.68 V at
 ff_hot), while CA1 follows the input, so a W1 L2 diode at half of IB gave the pair more than it needs and left the
 cascodes short at the hot, fast corner, where the load's Vgs and the diode's overdrive are both large.
 
