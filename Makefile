@@ -7,7 +7,16 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/clkgen/clkgen.so
+
+# clkgen for ngspice's d_cosim, verilated by ngspice's vlnggen script
+# Icarus serves one analysis per ngspice process, and most benches run several. vlnggen leaves its objects
+# but links no library with ngspice 45, so the library is linked here.
+build/clkgen/clkgen.so: verilog/clkgen_cosim.sv verilog/clkgen.sv
+	@rm -rf build/clkgen && mkdir -p build/clkgen
+	cd build/clkgen && ngspice vlnggen $(addprefix ../../,$^) > vlnggen.log 2>&1 < /dev/null
+	@test -s build/clkgen/_obj_dir/Vlng__ALL.a || { tail -20 build/clkgen/vlnggen.log; echo "clkgen was not verilated"; exit 1; }
+	cd build/clkgen/_obj_dir && g++ -shared verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a -pthread -o ../clkgen.so
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
