@@ -3,8 +3,8 @@
 
 .subckt clkgen VDD VSS CLK RST_N CHOP_EN BOOST_EN PH BST
 
-* inputs at half the supply. adc_bridge stalled the time step with equal thresholds, so the band is 20 mV wide;
-* the level inside it is unknown, which the two-state model ignores, so a slow edge is still one edge
+* inputs at half the supply, with a 20 mV band between the thresholds. A level inside the band is unknown, which
+* the two-state model ignores, so ripple on a slow edge cannot make a second clock edge.
 aadc [CLK RST_N CHOP_EN BOOST_EN] [clk_d rst_d chop_d boost_d] clkgen_adc
 .model clkgen_adc adc_bridge in_low={vdd/2-0.01} in_high={vdd/2+0.01}
 

@@ -30,7 +30,7 @@ cbst bst 0 50f
 set num_threads=1
 save v(ph) v(bst) v(vdd) v(clk)
 
-tran 2n 630u
+tran 2n 630u 0 100n
 
 let vtop = -1
 meas tran vtop avg v(vdd) from=5u to=10u
