@@ -188,5 +188,6 @@ Review of the first circuit
      - The clock divider keeps its state in dynamic latches and loses it in about 90 us at ff_hot with CLK stopped.
      - medium
      - Static logic from SystemVerilog through the flow, run in the chain as the same logic.
-     - Not built yet: logic_bench, logic_reset and the flow rows stand in the pending list. chain_clock counts wrong
-       half-periods in the step run.
+     - logic_bench, logic_reset, flow_route, flow_slack and flow_derate are met, and the chain runs clkgen's
+       SystemVerilog in d_cosim. clkgen_hold holds the phase over 200 us stops of CLK at every corner, and chain_clock
+       counts wrong half-periods in the step run (runs of commit b365bec).

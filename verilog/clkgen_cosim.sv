@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// ngspice d_cosim maps one input and one output vector reliably, so clkgen is wrapped
-// with its ports gathered into vectors in the order of the instance's node lists
+// ngspice's vlnggen does not keep the order of separate ports, so clkgen's ports are gathered into one
+// input and one output vector, the first node of the d_cosim instance on the top bit
 module clkgen_cosim (
     input  logic [3:0] in,
     output logic [1:0] out

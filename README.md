@@ -25,7 +25,7 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | input | thermopile terminals; their common terminal is held at 0.85 V outside the IP |
 | OUTP, OUTN | output | filter output at a common mode of 0.8 V, loads of 2 pF and no DC path |
-| CLK | input | 160 kHz clock, divided by 2 for the chopper phase; it must run while RST_N is high, because the divider keeps its state in dynamic latches |
+| CLK | input | 160 kHz clock, divided by 2 for the chopper phase; it may stop at either level, since clkgen keeps its state in static registers |
 | RST_N | input | asynchronous reset, active low; every chopper holds phase 1 while it is low |
 | CHOP_EN | input | low holds every chopper in phase 1, synchronised to CLK |
 | BOOST_EN | input | low ties the boost capacitors to the centre tap of R2 |
@@ -61,13 +61,63 @@ table calls the chain "the schematic" for that reason. Rows with mismatch give t
 
 The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since
 ngspice has no periodic noise analysis. Rows that are not met, and parts that are not built yet (the real-number
-model, clkgen's SystemVerilog and flow, and their rows), are listed in signoff/pending with their figures and
+model and its rows), are listed in signoff/pending with their figures and
 reasons. doc/records/ci-times.txt holds the time of every bench run in that CI run, which took 28.8 minutes on 8 cores; a
 later run of the same decks on the same machine took 39.3 minutes, with every run about 40 % slower.
 
+## Logic
+
+clkgen (verilog/clkgen.sv) divides CLK by 2 into the chopper phase PH and brings CHOP_EN and BOOST_EN into the
+clock domain through two flip-flops each. Every register is a static flip-flop on the rising edge of CLK, cleared
+by RST_N low without a clock.
+
+| Register | After reset | At each rising edge of CLK |
+|---|---|---|
+| chop_sync[0] | 0 | CHOP_EN |
+| chop_sync[1] | 0 | chop_sync[0] |
+| boost_sync[0] | 0 | BOOST_EN |
+| boost_sync[1] (BST) | 0 | boost_sync[0] |
+| PH | 0 (phase 1) | chop_sync[1] and not PH |
+
+BST follows BOOST_EN at the second rising edge. PH starts toggling at the third rising edge after CHOP_EN rises, and
+it is low from the third rising edge after CHOP_EN falls.
+
+The logic bench (scripts/logic.sh) compiles the source with Icarus (`iverilog -g2012`) and compares it with a cycle
+model (verilog/tb/clkgen_ref.sv) every 250 ns over 20000 clock periods, with random enables, resets and clock stops
+of up to 40 periods from a fixed seed. Its reset test starts with every input unknown and counts unknown outputs
+after reset, also with the enables unknown while RST_N is low. The flow bench (flow/run.sh) takes clkgen through the
+stock OpenROAD flow on sky130hd in a 60 um by 60 um die, timed at the ss_n40C_1v60 and ff_100C_1v95 Liberty corners
+with the 5 % derate of flow/clkgen.sdc. It reads the worst setup and hold slack over both corners from the routed
+design with its extracted parasitics, and the derate from the worst register-to-register arrivals with and without
+it.
+
+In the chain, spice/clkgen.spice runs the same source in ngspice's d_cosim. `make netlist` verilates it into
+build/clkgen/clkgen.so (Icarus serves only one analysis per ngspice process). The inputs pass adc_bridge thresholds
+at VDD/2 +- 10 mV, and the kit's buf_2 cells drive PH and BST as transistors. `set xtrtol=7` in the configuration
+keeps ngspice's trtol at 7, which it would otherwise lower to 1 for a circuit with XSPICE devices, at about twice
+the cost of a chain transient.
+
+Runs of 25 Dec 2026 at commit b365bec with `signoff sim signoff/hodrel.toml BENCH`, with `--corner C` for the
+analog benches (fe_core from its extraction):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| logic_bench (failures) | 0 | 0 | | |
+| logic_reset (unknown outputs) | 0 | 0 | | |
+| flow_route (violations) | 0 | 0 | | |
+| flow_slack (ns) | 0 | 0.204 | | |
+| flow_derate (%) | 5 | 5.00 | | |
+| clkgen_hold (wrong PH edges) | 0 | 0 | 0 | 0 |
+| chain_clock (wrong half-periods) | 0 | 0 | 0 | 0 |
+
+The slack is the hold slack at the fast corner, and the worst setup slack is 4998.3 ns at the slow corner. The flow
+synthesises clkgen into five dfrtp_1 and one nor2b_4 (139 um2). The same step runs gave chain gains of 1993.4, 1971.3
+and 1964.5 at tt, ss_cold and ff_hot.
+
 ## Running
 
-The project needs xschem, ngspice 45, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`,
+The project needs xschem, ngspice 45, Python 3 with numpy, scipy and pytest, Icarus Verilog 13, Verilator and g++
+for clkgen, Yosys and OpenROAD with the stock flow in $FLOW_HOME, and the sign-off command `signoff`,
 which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is
 signed off.
 
@@ -95,11 +145,13 @@ that CI leaves out and write them to doc/records.
 |---|---|
 | xschem/ | leaf cells: iref, nonov, chop, fe_core, fb_gm, fc_out, gmc, fcm (gmc, fcm and fc_out are typed out by the scripts in xschem/gen, run by `make schematics`) |
 | layout/ | the Magic script that draws fe_core from the kit's device generators, the script of its picture, and the finger merge of its extraction |
+| verilog/ | clkgen in SystemVerilog, its d_cosim wrapper, and its testbenches with the cycle model (verilog/tb) |
+| flow/ | the stock flow's configuration, the SDC and the scripts of the flow bench |
 | spice/ | hand-written levels: clkgen, cfia, filt, hodrel |
 | benches/ | chain benches, block benches (benches/blocks) and shared bench parts |
 | hodrel_meas/ | measurements run after the chain benches |
 | tests/ | tests of the measurements and of the finger merge, and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, the specification's limits and the open items |
 | records/ | configurations of the runs kept out of CI (mismatch of R2 against R1, review runs) |
-| scripts/ | the bench time report of CI |
+| scripts/ | the logic bench and the bench time report of CI |
 | doc/ | design review, design notes, recorded runs (doc/records) and the layout picture |

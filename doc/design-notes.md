@@ -186,11 +186,42 @@ Cause: the kit cells carry no junction areas, and across the 10 ns clock edge ng
 which every bistable cell (flip-flops, latches with keepers, SR latches) can land in its other state. This happened
 with ideal clocks too, and neither heavier nodes, delay cells nor other flip-flop cells changed it.
 
-Fix: clkgen keeps its state in dynamic latches (einvp_1 into inv_1, no keeper), so that a held node has a single
-solution, and clocks them with two phases taken from the thresholds of a nand4 and an or4, which never overlap at any
-time point. blk_clkgen and the chain's step bench show no wrong half-period at any corner at the default tolerances.
-The held state decays in about 98 us at ff_hot with the clock stopped, so CLK must run while RST_N is high. Reset
-clears PH and BST without a clock. The chain benches keep counting wrong half-periods (clock_errors).
+The second clkgen kept its state in dynamic latches (einvp_1 into inv_1, no keeper), so that a held node had a single
+solution, and clocked them with two phases taken from the thresholds of a nand4 and an or4. blk_clkgen and the
+step bench showed no wrong half-period at any corner, but the held state decayed in about 98 us at ff_hot with the
+clock stopped, so CLK had to run while RST_N was high.
+
+Fix: clkgen is static logic written in SystemVerilog (verilog/clkgen.sv), and the chain runs that source in ngspice's
+d_cosim, with the kit's buf_2 cells as transistors driving PH and BST. The logic holds no analog state, so it can
+neither double-toggle nor decay, and CLK may stop at either level. Runs of 25 Dec 2026 at commit b365bec with
+`signoff sim signoff/hodrel.toml step --corner C` gave clock_errors 0 at tt, ss_cold and ff_hot, and blk_clkgen
+keeps the phase over two 200 us stops of CLK at every corner (row clkgen_hold). The chain benches keep counting wrong
+half-periods (clock_errors).
+
+Three simulation problems were met on the way:
+
+- Icarus (simulation "ivlng") serves one analysis per ngspice process. After the first analysis of a deck, every
+  later one printed "This VVP simulation has already run and can not be reused" and a mismatch of port counts, which
+  voids the run in signoff. The noise bench (an .op and two .noise runs) failed this way, and step, boost, psrr and
+  loops all run more than one analysis. The chain therefore loads a Verilator model of the same source, which
+  ngspice's vlnggen script builds and which is set up afresh for every analysis. vlnggen leaves its objects but links
+  no library with ngspice 45, so `make netlist` links it.
+- ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, and the bridges are such
+  devices. The chain then resolved every edge of PH and of the nonov phases in steps of about 15 ps, where it had
+  stepped over them in 2 ns before. A step run at tt took 42233 time points per transient against 22658 with the
+  latch divider, and 680 against 510 CPU-seconds (runs at different times on the shared machine). `set xtrtol=7` in
+  [spice] keeps trtol at 7. At commit b365bec step at tt takes 23955 time points per transient, and run side by side
+  with the latch divider's step at commit 68a6865 it took 269 CPU-seconds against 438. The latch divider's kit
+  cells were many more devices to solve than two buf_2 and the bridges, which is the likely reason that the run is
+  faster despite 6 % more time points.
+- blk_clkgen stopped at tt with "Timestep too small" at 10 us, the start of the reset edge, while ss_cold and ff_hot
+  ran. Its transient had no maximum step (12.6 us by default for 630 us). With a maximum step of 100 ns, as in the
+  chain benches, it runs at every corner.
+
+The latch divider's kit cells took mismatch draws, and clkgen comes before the first stage in the netlist, so every
+mismatch sample of the chain now draws other values. stage1_static at tt (10 samples, commit b365bec) gives a core
+offset of 3 sigma = 1.85 mV on the new draws, against 2.66 mV in the CI run of commit f3010cb. The circuit of the
+core did not change, so this is a different set of samples and not an improvement.
 
 ## Input capacitance and the boost taps
 
