@@ -54,7 +54,7 @@ schematics:
 
 # python packages from the pinned list, and the tools that each job calls
 PIP := python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
-CHAIN_TOOLS := xschem ngspice magic signoff
+CHAIN_TOOLS := xschem ngspice verilator g++ magic signoff
 TEST_TOOLS := python3
 
 define need_tools
