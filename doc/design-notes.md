@@ -636,6 +636,39 @@ bf07f41 were measured again with the first plateau ending at 0.9 ms: every run t
 at 0.9 ms, and the offsets moved by at most 0.08 uV. Ending it at 0.8 ms left tt sample 2 unsettled at the first
 stage, and a second plateau of 0.6 ms left two tt samples unsettled, so both stay as they are now.
 
+### Cause: the chopper starts after the first stage is biased
+
+On a draw of seeds that CI does not use, one idle run at ss_cold still moved by 0.075 % over the last window of its
+start-up plateau. Its first-stage output shows why (chopper-period means of O1P - O1N, sample 2 of seed 20261225 at
+ss_cold, commit 5d50b4c). The reference has the first stage biased at about 16 us, but the synchronised CHOP_EN
+released at 15 us starts the chopper only at the third clock edge, 28.5 us. For those 12.5 us the stage stands in
+phase 1 and its output runs off at its core offset times the closed-loop gain over the loop's time constant (about
+8 mV/us here). Once chopping starts, the output carries a triangle of 52 mV peak to peak, centred on the level that it
+had reached, about 75 mV away from the final level, and that error decays with the first stage's time constant of
+about 117 us. A nominal chain has no core offset and starts within a fraction of a millivolt. A sample with a large
+core offset therefore starts up to a hundred times further from its final level, which is what the plateaus met.
+
+The triangle is centred on its final level only if the stage waits a quarter of a chopper period (3.1 us) in phase 1
+after its bias arrives, and the wait is set by when the reference starts (12 to 17 us over the corners) against the
+clock. The chain benches now release RST_N with the supply, at half of it, and start the clock at 5.5 us, so the
+chopper starts at 18 us. The wait is then 1 to 6 us instead of 12.5 to 16.5 us. A trial that started the clock at
+1 us and released the reset at 2 us, on the latch divider, gave 19.8 us and a third to a half of the error.
+
+| Run (idle cut at 0.35 ms, seed 20261225, commit 5d50b4c with the static clkgen) | Sequence | O1 at 0.05 ms (mV) | at 0.15 ms | at 0.33 ms |
+|---|---|---|---|---|
+| tt sample 2 | reset at 15 us, clock at 16 us | 21.50 | 8.21 | 1.84 |
+| tt sample 2 | reset with the supply, clock at 5.5 us | 2.95 | 1.62 | 0.97 |
+| ss_cold sample 2 | reset at 15 us, clock at 16 us | 18.00 | 8.46 | 2.66 |
+| ss_cold sample 2 | reset with the supply, clock at 5.5 us | -0.03 | 0.87 | 1.22 |
+| ff_hot sample 2 | reset at 15 us, clock at 16 us | 27.20 | 7.90 | 1.21 |
+| ff_hot sample 2 | reset with the supply, clock at 5.5 us | 7.13 | 2.27 | 0.75 |
+
+The same holds in the product: a chain held in reset after its bias is up integrates its core offset, with static
+choppers, up to the rails, and then needs about ten time constants, 1 to 1.3 ms, to settle. RST_N must therefore be
+released with CLK running no later than the reference starts, for example by a power-on reset at half the supply.
+Clamping the first-stage output until a quarter period after the first PH edge would remove the wait altogether,
+but it needs a clamp switch in fc_out and one more clkgen output, and it was not built.
+
 ## Numerical wobble of the period means
 
 The mismatch runs that did not settle share one cause, which lies in the simulation. Sample 1 has the largest core
