@@ -654,7 +654,7 @@ clock. The chain benches now release RST_N with the supply, at half of it, and s
 chopper starts at 18 us. The wait is then 1 to 6 us instead of 12.5 to 16.5 us. A trial that started the clock at
 1 us and released the reset at 2 us, on the latch divider, gave 19.8 us and a third to a half of the error.
 
-| Run (idle cut at 0.35 ms, seed 20261225, commit 5d50b4c with the static clkgen) | Sequence | O1 at 0.05 ms (mV) | at 0.15 ms | at 0.33 ms |
+| Run (idle cut at 0.35 ms, seed 20261225, commit dfce7fc with the static clkgen) | Sequence | O1 at 0.05 ms (mV) | at 0.15 ms | at 0.33 ms |
 |---|---|---|---|---|
 | tt sample 2 | reset at 15 us, clock at 16 us | 21.50 | 8.21 | 1.84 |
 | tt sample 2 | reset with the supply, clock at 5.5 us | 2.95 | 1.62 | 0.97 |
