@@ -1,53 +1,75 @@
-nonov testbench: dead times, overlap and edges at the chopper gates
+nonov testbench: dead times, overlap and edges at the chopper gates of the chain
 
-vdd vdd 0 pwl(0 0 1u {vdd})
+.include $ROOT/spice/cfia.spice
+.include $ROOT/spice/filt.spice
+.include $ROOT/spice/clkgen.spice
+.include $ROOT/benches/parts/thermopile.spice
+
+.param rs=75k boost=1
+
+* supply and controls: the transient starts from the operating point with the reset low, which holds phase 1;
+* the reset ends at 1 us and the clock runs from 2 us
+vdd vdd 0 {vdd}
 vss vss 0 0
+vclk clk_s 0 pulse(0 {vdd} 2u 10n 10n 3.115u 6.25u)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 1u 0 1.01u {vdd})
+rrst rst_s rst_n 1k
+vchop chop_en 0 {vdd}
+vboost boost_en 0 {vdd*boost}
 
-* PH from clkgen at 80 kHz through 1 kohm with 10 ns edges, phase 1 first
-vph phs 0 pulse(0 {vdd} 5u 10n 10n 6.24u 12.5u)
-rph phs ph 1k
+* thermopile pair from its common terminal, inputs shorted
+vcmi tpcom 0 0.85
+xtpp tpcom tpin vss thermopile rs={rs}
+xtpn tpcom tnin vss thermopile rs={rs}
+vsensep tpin inp 0
+vsensen tnin inn 0
+cloadp outp 0 2p
+cloadn outn 0 2p
 
-xdut vdd vss ph p1 p1b p2 p2b nonov
-
-* gates of the choppers and their wiring
-cp1 p1 0 300f
-cp1b p1b 0 300f
-cp2 p2 0 300f
-cp2b p2b 0 300f
+* The chain of hodrel_loops with every loop closed, typed out here so that nonov has a supply of its own. PH comes
+* from clkgen, and the phases drive the gates of X1 to X4. PH first toggles at the third rising clock edge, at
+* 14.5 us, and then every 6.25 us.
+vmdd vdd vddn 0
+xiref vdd vss ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib4 ib4 ib4 vcm iref
+xclk vdd vss clk rst_n chop_en boost_en ph bst clkgen
+xdut vddn vss ph p1 p1b p2 p2b nonov
+xcfia vdd vss inp inn o1p o1n o1p o1n sp sn sp sn cmo cmo p1 p1b p2 p2b bst vcm ib1 ib2 ib3 cfia
+xfilt vdd vss o1p o1n outp outn vcm ib4 ib5 ib6 ib7 ib8 ib9 cm1 cm1 cm2 cm2 filt
 
 .control
 set num_threads=1
-save v(vdd) v(ph) v(p1) v(p1b) v(p2) v(p2b) i(vdd)
+save v(vdd) v(ph) v(p1) v(p1b) v(p2) v(p2b) i(vmdd)
 
-tran 0.1n 32u
+tran 10n 22u
 
 let top = -1
-meas tran top avg v(vdd) from=3u to=4.5u
+meas tran top avg v(vdd) from=0.2u to=0.9u
 let half = top/2
 let lo = 0.1*top
 let hi = 0.9*top
 
-* levels in phase 1 before the first edge
+* levels in phase 1 while the reset holds it, with the supply up
 let p1_ph1 = -1
 let p2_ph1 = -1
-meas tran p1_ph1 avg v(p1) from=3u to=4.5u
-meas tran p2_ph1 avg v(p2) from=3u to=4.5u
+meas tran p1_ph1 avg v(p1) from=0.2u to=0.9u
+meas tran p2_ph1 avg v(p2) from=0.2u to=0.9u
 
-* second cycle: phase 1 to 2 at 17.5 us and back at 23.75 us
+* phase 1 to 2 at 14.5 us and back at 20.75 us
 let f1 = -1
 let r2 = -1
 let f2 = -1
 let r1 = -1
-meas tran f1 when v(p1)=half fall=1 td=15u
-meas tran r2 when v(p2)=half rise=1 td=15u
-meas tran f2 when v(p2)=half fall=1 td=15u
-meas tran r1 when v(p1)=half rise=1 td=15u
+meas tran f1 when v(p1)=half fall=1 td=10u
+meas tran r2 when v(p2)=half rise=1 td=10u
+meas tran f2 when v(p2)=half fall=1 td=10u
+meas tran r1 when v(p1)=half rise=1 td=10u
 
 * complementary gates of one transmission gate
 let r1b = -1
 let f1b = -1
-meas tran r1b when v(p1b)=half rise=1 td=15u
-meas tran f1b when v(p1b)=half fall=1 td=15u
+meas tran r1b when v(p1b)=half rise=1 td=10u
+meas tran f1b when v(p1b)=half fall=1 td=10u
 
 * 10 to 90 % edges of every output
 let e1 = -1
@@ -58,24 +80,24 @@ let e5 = -1
 let e6 = -1
 let e7 = -1
 let e8 = -1
-meas tran e1 trig v(p1) val=lo rise=1 td=15u targ v(p1) val=hi rise=1 td=15u
-meas tran e2 trig v(p1) val=hi fall=1 td=15u targ v(p1) val=lo fall=1 td=15u
-meas tran e3 trig v(p2) val=lo rise=1 td=15u targ v(p2) val=hi rise=1 td=15u
-meas tran e4 trig v(p2) val=hi fall=1 td=15u targ v(p2) val=lo fall=1 td=15u
-meas tran e5 trig v(p1b) val=lo rise=1 td=15u targ v(p1b) val=hi rise=1 td=15u
-meas tran e6 trig v(p1b) val=hi fall=1 td=15u targ v(p1b) val=lo fall=1 td=15u
-meas tran e7 trig v(p2b) val=lo rise=1 td=15u targ v(p2b) val=hi rise=1 td=15u
-meas tran e8 trig v(p2b) val=hi fall=1 td=15u targ v(p2b) val=lo fall=1 td=15u
+meas tran e1 trig v(p1) val=lo rise=1 td=10u targ v(p1) val=hi rise=1 td=10u
+meas tran e2 trig v(p1) val=hi fall=1 td=10u targ v(p1) val=lo fall=1 td=10u
+meas tran e3 trig v(p2) val=lo rise=1 td=10u targ v(p2) val=hi rise=1 td=10u
+meas tran e4 trig v(p2) val=hi fall=1 td=10u targ v(p2) val=lo fall=1 td=10u
+meas tran e5 trig v(p1b) val=lo rise=1 td=10u targ v(p1b) val=hi rise=1 td=10u
+meas tran e6 trig v(p1b) val=hi fall=1 td=10u targ v(p1b) val=lo fall=1 td=10u
+meas tran e7 trig v(p2b) val=lo rise=1 td=10u targ v(p2b) val=hi rise=1 td=10u
+meas tran e8 trig v(p2b) val=hi fall=1 td=10u targ v(p2b) val=lo fall=1 td=10u
 
 * overlap as the highest level that P1 and P2 reach together, and the lowest of P1B and P2B together
-* after power-up
-let running = time gt 2u
+* after the first time point
+let running = time gt 0
 let both_n = running*(v(p1) + v(p2) - abs(v(p1) - v(p2)))/2
 let both_p = running*(top - (v(p1b) + v(p2b) + abs(v(p1b) - v(p2b)))/2)
 let iavg = 0
-meas tran iavg avg i(vdd) from=7u to=32u
+meas tran iavg avg i(vmdd) from=9u to=21.5u
 
-if top < 0 or p1_ph1 < 0 or p2_ph1 < 0 or f1 < 0 or r2 < 0 or f2 < 0 or r1 < 0 or r1b < 0 or f1b < 0 or iavg >= 0
+if top < 0 or p1_ph1 < 0 or p2_ph1 < 0 or f1 < 0 or r2 < 0 or f2 < 0 or r1 < 0 or r1b < 0 or f1b < 0 or iavg <= 0
   echo "error: a nonov measurement failed"
   quit 1
 end
@@ -108,7 +130,7 @@ let overlap_v = vecmax(both_n)
 let overlap_b_v = vecmax(both_p)
 let phase1_p1_v = p1_ph1
 let phase1_p2_v = p2_ph1
-let idd_ua = -1e6*iavg
+let idd_ua = 1e6*iavg
 print dead_12_ns dead_21_ns dead_min_ns dead_max_ns edge_max_ns skew_1_ns skew_2_ns overlap_v overlap_b_v phase1_p1_v phase1_p2_v idd_ua
 .endc
 
