@@ -41,7 +41,7 @@ xfilt vdd vss o1p o1n outp outn vcm ib4 ib5 ib6 ib7 ib8 ib9 cm1 cm1 cm2 cm2 filt
 set num_threads=1
 save v(vdd) v(ph) v(p1) v(p1b) v(p2) v(p2b) i(vmdd)
 
-tran 10n 22u
+tran 5n 22u
 
 let top = -1
 meas tran top avg v(vdd) from=0.2u to=0.9u
