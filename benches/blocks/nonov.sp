@@ -27,6 +27,14 @@ vsensen tnin inn 0
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* The chain's transient does not resolve the edges of the phases by itself: the dead time came out 14.6, 15.5 and
+* 14.8 ns with steps of 5, 3 and 10 ns. These pulses place time points every 50 ps over 30 ns at both phase
+* changes. A grid twice as dense moved the dead time by 0.01 ns and the slowest edge by 2 %.
+vgrid1 grid1 0 pulse(0 1 14.502u 50p 50p 50p 200p 150)
+rgrid1 grid1 0 1meg
+vgrid2 grid2 0 pulse(0 1 20.752u 50p 50p 50p 200p 150)
+rgrid2 grid2 0 1meg
+
 * The chain of hodrel_loops with every loop closed, typed out here so that nonov has a supply of its own. PH comes
 * from clkgen, and the phases drive the gates of X1 to X4. PH first toggles at the third rising clock edge, at
 * 14.5 us, and then every 6.25 us.
@@ -41,7 +49,7 @@ xfilt vdd vss o1p o1n outp outn vcm ib4 ib5 ib6 ib7 ib8 ib9 cm1 cm1 cm2 cm2 filt
 set num_threads=1
 save v(vdd) v(ph) v(p1) v(p1b) v(p2) v(p2b) i(vmdd)
 
-tran 5n 22u
+tran 10n 22u
 
 let top = -1
 meas tran top avg v(vdd) from=0.2u to=0.9u
@@ -94,6 +102,10 @@ meas tran e8 trig v(p2b) val=hi fall=1 td=10u targ v(p2b) val=lo fall=1 td=10u
 let running = time gt 0
 let both_n = running*(v(p1) + v(p2) - abs(v(p1) - v(p2)))/2
 let both_p = running*(top - (v(p1b) + v(p2b) + abs(v(p1b) - v(p2b)))/2)
+let overlap_n = -1
+let overlap_p = -1
+meas tran overlap_n max both_n
+meas tran overlap_p max both_p
 let iavg = 0
 meas tran iavg avg i(vmdd) from=9u to=21.5u
 
@@ -126,8 +138,8 @@ let edges[7] = e8
 let edge_max_ns = 1e9*vecmax(edges)
 let skew_1_ns = 1e9*abs(r1b - f1)
 let skew_2_ns = 1e9*abs(f1b - r1)
-let overlap_v = vecmax(both_n)
-let overlap_b_v = vecmax(both_p)
+let overlap_v = overlap_n
+let overlap_b_v = overlap_p
 let phase1_p1_v = p1_ph1
 let phase1_p2_v = p2_ph1
 let idd_ua = 1e6*iavg
