@@ -622,3 +622,84 @@ Samples 1 and 9 gave no idle value (open items). The first stage's residual does
 has none and the second largest residual), so it is not the ripple's own error. The filter's share, -8.2 to +5.5 uV,
 matches its input-referred sigma of about 1.9 mV divided by the first-stage gain of 500. The residual of the first
 stage is left to the charge injection of X1, X2 and X3, which these runs do not split up.
+
+## Block benches at the chain's bias
+
+The block benches of iref, nonov, chop, gmc, filt and fc_out (blk_iref, blk_nonov, blk_chop, blk_gmc, blk_filt,
+blk_fcout and blk_fcrestart) used to bias their block with an ideal 2 uA and hold the nodes around it at 0.8 V, and
+fc_out's summing nodes took an ideal 30 uA each. They now run the chain in the same deck, with static choppers in
+every bench but blk_nonov (RST_N low holds phase 1, and the bench stops if a chopper gate of the chain is off its
+phase 1 rail). The reference gives 1.41, 1.95 and 2.61 uA at ss_cold, tt and
+ff_hot, VCM is 0.76, 0.80 and 0.84 V, and the first-stage output sits at 0.753, 0.796 and 0.840 V.
+
+| Bench | Block in the chain | Copy beside the chain |
+|---|---|---|
+| blk_fcout | headroom of every device, output common mode | transimpedance, cmfb loop opened at its ports, power-up from a supply ramp |
+| blk_fcrestart | restart of the first stage from O1P = O1N = VDD | |
+| blk_iref | currents into the blocks it feeds, VCM, its own supply current | |
+| blk_nonov | phases from clkgen into the chopper gates, after the reset ends | |
+| blk_chop | | on-resistance at the chain's gate levels and first-stage output common mode |
+| blk_gmc | | gm sweep with inputs at the filter output common mode, outputs at VCM and CMI at the chain's |
+| blk_filt | | response and common-mode loops with inputs at the first-stage output common mode |
+
+A copy has a reference of its own, so its bias follows the corner as the chain's does, and its sources take the
+chain's operating-point values in the control block. The copy of fc_out takes the chain's summing-node current (31.5,
+23.8 and 40.7 uA at tt, ss_cold and ff_hot) as a ratio to its own bias current. With ideal sources of that current it
+latched at power-up (O1 at 1.70 V, 1 nA of supply current), because the sources drove the summing nodes above VDD
+before its reference had started. The blk_iref and blk_nonov decks type out the five instances of hodrel_loops, so
+that the reference outputs pass through ammeters and nonov has a supply of its own.
+
+The chain's operating point needs gmin stepping (about 3000 Newton iterations, 4 to 8 s). In a dc sweep the chain
+does not converge again from its own solution at the next point, so blk_gmc and blk_filt take their dc levels as
+steps of one transient, in which the chain stays at its operating point. blk_nonov runs a chain transient of 22 us
+from the operating point. Its time step does not follow the phase edges, which take about 0.2 ns on the real gates:
+with a largest step of 10, 5 and 3 ns the dead time at tt came out 14.8, 14.6 and 15.5 ns and the slowest edge 1.8,
+1.5 and 1.7 ns, and at 2 ns the run stopped with "timestep too small" at the first PH edge, at the branch of nonov's
+supply ammeter. Two pulse sources that drive nothing now place a time point every 50 ps over 30 ns at each phase
+change, and a grid twice as dense moved the dead time by 0.01 ns and the slowest edge by 2 %.
+
+Single runs of `signoff sim signoff/hodrel.toml BENCH --corner C` on 25 Dec 2026, before at commit 68a6865 and after
+at commit 0f80878, fe_core from its extraction in the chain:
+
+| Figure (bench) | Before tt | ss_cold | ff_hot | After tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| fcout_margin_mv (blk_fcout) | 85.8 | 67.6 | 72.2 | 102.1 | 85.9 | 64.2 |
+| worst device (blk_fcout) | MLN | MLP | MQN | MLP | MLN | MQN |
+| o1cm_v, V (blk_fcout) | 0.806 | 0.808 | 0.804 | 0.796 | 0.753 | 0.840 |
+| idd_ua (blk_fcout) | 89.7 | 90.1 | 89.3 | 82.5 | 57.7 | 113.2 |
+| zt_mohm (blk_fcout) | 3123 | 2528 | 777 | 4526 | 4580 | 859 |
+| cmfb_dc_db (blk_fcout) | 120.1 | 118.5 | 107.8 | 122.5 | 120.7 | 109.5 |
+| cmfb_fu_khz (blk_fcout) | 247 | 252 | 246 | 223 | 160 | 303 |
+| cmfb_pm_deg (blk_fcout) | 79.8 | 85.2 | 76.0 | 79.8 | 83.1 | 76.5 |
+| o1cm_restart_v, V (blk_fcrestart) | 0.797 | 0.796 | 0.798 | 0.796 | 0.753 | 0.840 |
+| restart_us (blk_fcrestart) | 2.13 | 0.55 | 3.37 | 2.16 | 1.24 | 2.37 |
+| ib_min_ua (blk_iref) | 1.947 | 1.407 | 2.611 | 1.941 | 1.403 | 2.604 |
+| idd_ua (blk_iref) | 29.5 | 21.6 | 39.2 | 29.5 | 21.6 | 39.2 |
+| dead_min_ns (blk_nonov) | 16.36 | 19.46 | 14.39 | 15.95 | 18.92 | 14.06 |
+| edge_max_ns (blk_nonov) | 0.88 | 1.14 | 0.74 | 0.18 | 0.22 | 0.15 |
+| overlap_v, mV (blk_nonov) | 0.06 | 0.04 | 0.12 | 34.3 | 23.5 | 41.8 |
+| overlap_b_v, mV (blk_nonov) | 0.03 | 0.03 | 0.02 | 39.0 | 41.7 | 37.2 |
+| idd_ua (blk_nonov) | 0.236 | 0.212 | 0.684 | 0.076 | 0.066 | 0.492 |
+| ron_max_ohm (blk_chop) | 1689 | 9704 | 915 | 1654 | 5322 | 1029 |
+| gm_us (blk_gmc) | 0.539 | 0.508 | 0.585 | 0.538 | 0.500 | 0.595 |
+| gm_span_pct (blk_gmc) | 0.98 | 5.82 | 1.68 | 1.05 | 1.73 | 1.35 |
+| cm_err_mv (blk_gmc) | 1.39 | 4.22 | 0.08 | 2.56 | 3.78 | 1.85 |
+| f0_khz (blk_filt) | 8.19 | 6.88 | 10.03 | 8.18 | 6.77 | 10.21 |
+| att_80k_db (blk_filt) | 39.9 | 42.7 | 36.7 | 40.0 | 43.0 | 36.4 |
+| gain_fs (blk_filt) | 4.004 | 3.983 | 4.018 | 4.005 | 3.995 | 4.002 |
+| idd_ua (blk_filt) | 27.7 | 27.5 | 28.0 | 27.0 | 19.8 | 36.0 |
+| fcm1_pm_deg (blk_filt) | 64.4 | 62.9 | 67.3 | 64.5 | 64.1 | 66.1 |
+| fcm2_pm_deg (blk_filt) | 77.4 | 75.2 | 79.6 | 77.4 | 76.8 | 78.8 |
+
+fcout_headroom holds at every corner, and ff_hot is now the closest: the load cascodes MQP and MQN keep 64 mV there,
+where the reference gives 2.61 uA. fcout_restart recovers at ss_cold within 1.2 us and ends at 0.7535 V, 3.5 mV
+above the row's lower limit, because the output common mode follows VCM, which is 0.76 V at that corner. The chop
+on-resistance at ss_cold fell because the signal side now sits at 0.753 V instead of 0.8 V, which gives the NMOS of
+each gate 47 mV more gate drive at the corner where it has the least. In blk_gmc the centre of the span is now the
+chain's common mode (0.764 V at ss_cold), and CMI is the chain's rather than a servo's, so cm_err_mv gives the offset
+of node 1 from VCM that the chain's own fcm leaves (2.6, 3.8 and 1.8 mV, as blk_filt's n1cm_v shows). The nonov loads are the
+real chopper gates with their wiring, and PH comes from clkgen. They are lighter than the 300 fF per phase that the
+bench assumed before, so the edges are about five times faster and nonov draws a third of the current at tt and
+ss_cold. The overlap of 24 to 42 mV peaks as the other phase rises, 14 to 19 ns after the first has fallen, so it is
+coupling into the low gate line, not a conduction overlap. Every bench now takes 12 to 80 s per
+corner, against 1 to 52 s.
