@@ -331,8 +331,8 @@ load $top
 set rows {
   {
     {tracks {XP XN} - VSS {BP BN} {ZB1 ZB2} {BO1 BO2}}
-    {ring p VSS} {res XRZ1 20 VSS ZB1} {end} {cap XCO1 22 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid}
-    {space 3} {cap XCB2 2 XN BN} {cap XCO2 22 BO2 ZB2} {ring p VSS} {res XRZ2 20 VSS ZB2} {end}
+    {ring p VSS} {res XRZ1 20 VSS ZB1} {end} {cap XCO1 27 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid}
+    {space 3} {cap XCB2 2 XN BN} {cap XCO2 27 BO2 ZB2} {ring p VSS} {res XRZ2 20 VSS ZB2} {end}
   }
   {
     {tracks {RL1AM RL2AM} {RL1BM RL2BM} {SL1A SL2A} {SL1B SL2B} VSS}
@@ -397,10 +397,10 @@ set rows {
   {
     {tracks BO1 CA1 CB1 CG1 D1 FBP T1 XP}
     {ring n T1}
-    {mos XMA1_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA1 XP T1}
-    {mos XMB1_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB1 FBP T1}
-    {mos XMB1_1 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB1 FBP T1}
-    {mos XMA1_1 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA1 XP T1}
+    {mos XMA1_0 sky130_fd_pr__pfet_01v8_lvt 20 1 30 CA1 XP T1}
+    {mos XMB1_0 sky130_fd_pr__pfet_01v8_lvt 20 1 30 CB1 FBP T1}
+    {mos XMB1_1 sky130_fd_pr__pfet_01v8_lvt 20 1 30 CB1 FBP T1}
+    {mos XMA1_1 sky130_fd_pr__pfet_01v8_lvt 20 1 30 CA1 XP T1}
     {mos XMC1A_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D1 CG1 CA1}
     {mos XMC1B_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO1 CG1 CB1}
     {mos XMC1B_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO1 CG1 CB1}
@@ -416,10 +416,10 @@ set rows {
     {mos XMC2B_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO2 CG2 CB2}
     {mos XMC2B_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO2 CG2 CB2}
     {mos XMC2A_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D2 CG2 CA2}
-    {mos XMA2_1 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA2 XN T2}
-    {mos XMB2_1 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB2 FBN T2}
-    {mos XMB2_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CB2 FBN T2}
-    {mos XMA2_0 sky130_fd_pr__pfet_01v8_lvt 20 1 20 CA2 XN T2}
+    {mos XMA2_1 sky130_fd_pr__pfet_01v8_lvt 20 1 30 CA2 XN T2}
+    {mos XMB2_1 sky130_fd_pr__pfet_01v8_lvt 20 1 30 CB2 FBN T2}
+    {mos XMB2_0 sky130_fd_pr__pfet_01v8_lvt 20 1 30 CB2 FBN T2}
+    {mos XMA2_0 sky130_fd_pr__pfet_01v8_lvt 20 1 30 CA2 XN T2}
     {end}
   }
   {

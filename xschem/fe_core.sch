@@ -78,23 +78,23 @@ C {lab_pin.sym} 1020 -730 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 980 -700 0 0 {name=l54 lab=PB}
 C {lab_pin.sym} 1020 -670 0 1 {name=l55 lab=RC}
 C {lab_pin.sym} 1020 -700 0 1 {name=l56 lab=VDD}
-T {buffer pairs: 800 um2 each for the core offset (lvt 10.5 mV um, four devices add), w/l 800 for weak inversion and headroom, wells on the tails; their gate capacitance on the source resistance sets the margin of the buffer loops} -100 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA1 W=800 L=1 nf=80 mult=1 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {buffer pairs: 1200 um2 each for the core offset (lvt 10.5 mV um, four devices add), w/l 1200 for weak inversion and headroom, wells on the tails; their gate capacitance on the source resistance sets the margin of the buffer loops} -100 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MA1 W=1200 L=1 nf=120 mult=1 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l57 lab=T1}
 C {lab_pin.sym} -20 -400 0 0 {name=l58 lab=XP}
 C {lab_pin.sym} 20 -370 0 1 {name=l59 lab=CA1}
 C {lab_pin.sym} 20 -400 0 1 {name=l60 lab=T1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB1 W=800 L=1 nf=80 mult=1 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MB1 W=1200 L=1 nf=120 mult=1 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l61 lab=T1}
 C {lab_pin.sym} 180 -400 0 0 {name=l62 lab=FBP}
 C {lab_pin.sym} 220 -370 0 1 {name=l63 lab=CB1}
 C {lab_pin.sym} 220 -400 0 1 {name=l64 lab=T1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MA2 W=800 L=1 nf=80 mult=1 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MA2 W=1200 L=1 nf=120 mult=1 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l65 lab=T2}
 C {lab_pin.sym} 580 -400 0 0 {name=l66 lab=XN}
 C {lab_pin.sym} 620 -370 0 1 {name=l67 lab=CA2}
 C {lab_pin.sym} 620 -400 0 1 {name=l68 lab=T2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MB2 W=800 L=1 nf=80 mult=1 ad=116 as=118.9 pd=823.2 ps=843.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=MB2 W=1200 L=1 nf=120 mult=1 ad=174 as=176.9 pd=1234.8 ps=1255.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l69 lab=T2}
 C {lab_pin.sym} 780 -400 0 0 {name=l70 lab=FBN}
 C {lab_pin.sym} 820 -370 0 1 {name=l71 lab=CB2}
@@ -262,15 +262,15 @@ C {lab_pin.sym} 2220 -280 0 1 {name=l354 lab=CG2}
 C {lab_pin.sym} 2180 -250 0 0 {name=l355 lab=IB}
 C {lab_pin.sym} 2220 -220 0 1 {name=l356 lab=VSS}
 C {lab_pin.sym} 2220 -250 0 1 {name=l357 lab=VSS}
-T {buffer compensation: 1 pF sets the dominant pole, 16 kohm adds a zero near 10 MHz that keeps the common-mode loop of both buffers stable with the 800 um2 pairs; more resistance costs margin in the core loop bench, less in the chain loop bench} 1200 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CO1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {buffer compensation: 1.5 pF sets the dominant pole and makes up the margin that the gate capacitance of the 1200 um2 pairs takes, 16 kohm adds a zero near 7 MHz that keeps the common-mode loop of both buffers stable; more resistance costs margin in the core loop bench, less in the chain loop bench} 1200 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CO1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 1 {name=l317 lab=BO1}
 C {lab_pin.sym} 1200 -70 0 1 {name=l318 lab=ZB1}
 C {sky130_fd_pr/res_high_po.sym} 1400 -100 0 0 {name=RZ1 W=0.5 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -130 0 1 {name=l319 lab=ZB1}
 C {lab_pin.sym} 1400 -70 0 1 {name=l320 lab=VSS}
 C {lab_pin.sym} 1380 -100 0 0 {name=l321 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CO2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -100 0 0 {name=CO2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l322 lab=BO2}
 C {lab_pin.sym} 1600 -70 0 1 {name=l323 lab=ZB2}
 C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=20 model=res_high_po spiceprefix=X mult=1}
