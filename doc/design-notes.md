@@ -581,6 +581,34 @@ expect 2.3 mV. The same run gives core_buffer_pm 58.5, 69.8 and 55.8 degrees at 
 buffer loops have 30.4 dB at DC at ff_hot (blk_fe), 6 dB less than with the 200 um2 pairs, where the chain gain moved
 from 1987.9 to 1964.2. Larger pairs would need more compensation and slower buffers.
 
+The pairs are now 1200 um2 each (W1200 L1), drawn as two W20 nf30 instances per device in the same A B B A rows, and
+CO1 and CO2 grew from 22 to 27 um (about 1.5 pF) to win back the margin that the larger gate capacitance takes. The
+nulling resistors stay at L20. A trial of this change on the schematic (signoff sim with --schematic, 25 Dec 2026)
+gave a core offset of 2.30 mV 3 sigma, against 2.50 mV with the 800 um2 pairs, and core_loops margins of 59.3, 62.6
+and 57.0 degrees at tt, ss_cold and ff_hot. The drawn core grows from 53793 to 56998 um2 and its wiring from 3579 to
+4216 fF. The input couplings stay balanced: XP and XN to their own buffer outputs 0.37 fF each, to VSS 45.11 and
+45.16 fF, and BP and BN to BST 1.71 and 1.68 fF.
+
+The figures below come from the extraction at commit dabd14b, with core_loops run by `signoff sim
+signoff/fe_core.toml core_loops --corner tt,ss_cold,ff_hot` and the other benches by `signoff sim
+signoff/hodrel.toml BENCH --corner CORNER` at the corners in the table (25 Dec 2026).
+
+| Figure (bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buf_pm_deg (core_loops) | 60.8 | 63.7 | 59.4 |
+| buf_pm_deg (loops) | | | 59.4 |
+| cmfb_pm_deg (loops) | | | 66.8 |
+| cmpar_gain (loops) | | | 0.461 |
+| window_low_mv (blk_fe) | | 100 | 50 |
+| window_high_mv (blk_fe) | | 100 | 100 |
+| margin_085_mv (blk_fe) | | 50.9 | 63.1 |
+| buf_dc_db (blk_fe) | | 34.5 | 35.0 |
+
+stage1_static with `--samples 10` at tt gives core offsets from -1.11 to +1.31 mV, a mean of -0.17 mV and 2.35 mV
+3 sigma. The row takes 3 sigma about the mean and reads -2.52 mV against 2.5 mV, so it stays open by 0.02 mV. At
+ff_hot the low side of the blk_fe window is now exactly the row's 50 mV (90 mV with the 800 um2 pairs at commit
+44b3ed9), and the buffer loops lose 1.5 dB at DC there.
+
 ## Start-up of a mismatched chain
 
 With mismatch the chain starts with a transient of up to 60 mV at the output 0.3 ms after the reset, which then
