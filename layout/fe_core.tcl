@@ -405,13 +405,13 @@ set rows {
     {mos XMC1B_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO1 CG1 CB1}
     {mos XMC1B_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO1 CG1 CB1}
     {mos XMC1A_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D1 CG1 CA1}
-    {mos XMCD1 sky130_fd_pr__pfet_01v8_lvt 2 2 1 CG1 CG1 T1}
+    {mos XMCD1 sky130_fd_pr__pfet_01v8_lvt 2.5 2 1 CG1 CG1 T1}
     {end}
   }
   {
     {tracks BO2 CA2 CB2 CG2 D2 FBN T2 XN}
     {ring n T2}
-    {mos XMCD2 sky130_fd_pr__pfet_01v8_lvt 2 2 1 CG2 CG2 T2}
+    {mos XMCD2 sky130_fd_pr__pfet_01v8_lvt 2.5 2 1 CG2 CG2 T2}
     {mos XMC2A_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 D2 CG2 CA2}
     {mos XMC2B_1 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO2 CG2 CB2}
     {mos XMC2B_0 sky130_fd_pr__pfet_01v8_lvt 10 1 5 BO2 CG2 CB2}

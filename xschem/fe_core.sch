@@ -221,7 +221,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l149 lab=BSTB}
 C {lab_pin.sym} 1180 600 0 0 {name=l150 lab=BST}
 C {lab_pin.sym} 1220 630 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l152 lab=VSS}
-T {pair cascodes at L = 1 for gain; each gate hangs from its own tail through a W2 L2 lvt diode at half of IB, which takes up the cascode's vgs and holds the pair 50 to 95 mV over its vdsat whatever the input common mode. A W1 diode left the cascodes in triode at ff_hot below 0.85 V.} 1200 -560 0 0 0.3 0.3 {}
+T {pair cascodes at L = 1 for gain; each gate hangs from its own tail through a W2.5 L2 lvt diode at half of IB, which takes up the cascode's vgs and holds the pair 35 to 75 mV over its vdsat whatever the input common mode. A W1 diode left the cascodes in triode at ff_hot below 0.85 V.} 1200 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MC1A W=100 L=1 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -370 0 1 {name=l301 lab=D1}
 C {lab_pin.sym} 1180 -400 0 0 {name=l302 lab=CG1}
@@ -242,12 +242,12 @@ C {lab_pin.sym} 1820 -370 0 1 {name=l313 lab=BO2}
 C {lab_pin.sym} 1780 -400 0 0 {name=l314 lab=CG2}
 C {lab_pin.sym} 1820 -430 0 1 {name=l315 lab=CB2}
 C {lab_pin.sym} 1820 -400 0 1 {name=l316 lab=T2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=MCD1 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=MCD1 W=2.5 L=2 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -370 0 1 {name=l342 lab=CG1}
 C {lab_pin.sym} 1980 -400 0 0 {name=l343 lab=CG1}
 C {lab_pin.sym} 2020 -430 0 1 {name=l344 lab=T1}
 C {lab_pin.sym} 2020 -400 0 1 {name=l345 lab=T1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=MCD2 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -400 0 0 {name=MCD2 W=2.5 L=2 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -370 0 1 {name=l346 lab=CG2}
 C {lab_pin.sym} 2180 -400 0 0 {name=l347 lab=CG2}
 C {lab_pin.sym} 2220 -430 0 1 {name=l348 lab=T2}
