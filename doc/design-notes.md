@@ -137,6 +137,13 @@ On the extracted core with W2 L2 (signoff sim of blk_fe, 25 Dec 2026, commit 44b
 | margin_080_mv | 133.7, 71.6 | 95.7, 48.4 | -37.1, 37.7 |
 | buf_dc_db | 41.8, 39.5 | 36.5, 34.4 | 33.1, 36.5 |
 
+The 1200 um2 pairs of the core-offset work (section First-stage core offset) sit deeper in weak inversion, so their
+tails come 20 mV lower at ff_hot, and MC1A kept only 15.6 mV at 0.80 V with the W2 L2 diodes (window_low_mv 50). The
+diodes became W2.5 L2. On the extraction (blk_fe, signoff sim of 25 Dec 2026, commit 9695510) the windows
+are 100, 100 and 75 mV below 0.85 V and 100 mV above at tt, ss_cold and ff_hot, the worst margins at 0.85 V are 57.3,
+37.7 and 76.5 mV (the pair at tt and ss_cold, MC1A at ff_hot keeps 38.1 mV at 0.80 V), and buf_dc_db is 38.4, 33.4
+and 34.9 dB.
+
 The sweep ends 100 mV either side of 0.85 V, so 100 mV means the whole sweep. The rows fe_window_low and
 fe_window_high now ask for 50 mV and fe_margin for 30 mV at 0.85 V. The buffer loops lose 2 dB at tt and ss_cold,
 where the pair moves nearer its own edge, and gain 3.4 dB at ff_hot, where the output-side cascode leaves the triode
