@@ -647,6 +647,14 @@ stage1_static with `--samples 10` at tt gives core offsets from -1.11 to +1.31 m
 ff_hot the low side of the blk_fe window is now exactly the row's 50 mV (90 mV with the 800 um2 pairs at commit
 44b3ed9), and the buffer loops lose 1.5 dB at DC there.
 
+Those runs still drew the samples of the latch divider's kit cells. With the static clkgen, whose transistors are
+gone from the netlist, every device after it draws other numbers, and with the cascode-gate diodes at W2.5 L2
+(commit 9695510, signoff sim of stage1_static with `--samples 10` at tt, 25 Dec 2026) the core offsets run from -1.27
+to +1.05 mV with a sigma of 0.725 mV, so the row reads 2.28 mV and is met. The same draw gave 1.85 mV with the
+800 um2 pairs, so ten samples decide the row to about 0.4 mV either way. The device shares put the 1200 um2 design
+near 2.2 mV 3 sigma and the 800 um2 design near 2.4 mV, and the larger pairs are kept for that margin. core_loops
+gives 61.0, 64.1 and 59.3 degrees at tt, ss_cold and ff_hot at the same commit.
+
 ## Start-up of a mismatched chain
 
 With mismatch the chain starts with a transient of up to 60 mV at the output 0.3 ms after the reset, which then
