@@ -651,8 +651,8 @@ Those runs still drew the samples of the latch divider's kit cells. With the sta
 gone from the netlist, every device after it draws other numbers, and with the cascode-gate diodes at W2.5 L2
 (commit 9695510, signoff sim of stage1_static with `--samples 10` at tt, 25 Dec 2026) the core offsets run from -1.27
 to +1.05 mV with a sigma of 0.725 mV, so the row reads 2.28 mV and is met. The same draw gave 1.85 mV with the
-800 um2 pairs, so ten samples decide the row to about 0.4 mV either way. The device shares put the 1200 um2 design
-near 2.2 mV 3 sigma and the 800 um2 design near 2.4 mV, and the larger pairs are kept for that margin. core_loops
+800 um2 pairs, so ten samples decide the row to about 0.4 mV either way. On one draw of the schematic the larger
+pairs gave 2.30 mV against 2.50 mV (above), and they are kept for that margin. core_loops
 gives 61.0, 64.1 and 59.3 degrees at tt, ss_cold and ff_hot at the same commit.
 
 ## Start-up of a mismatched chain
