@@ -26,7 +26,7 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 | INP, INN | input | thermopile terminals; their common terminal is held at 0.85 V outside the IP |
 | OUTP, OUTN | output | filter output at a common mode of 0.8 V, loads of 2 pF and no DC path |
 | CLK | input | 160 kHz clock, divided by 2 for the chopper phase; it may stop at either level, since clkgen keeps its state in static registers |
-| RST_N | input | asynchronous reset, active low; every chopper holds phase 1 while it is low |
+| RST_N | input | asynchronous reset, active low; every chopper holds phase 1 while it is low. Release it with CLK running no later than the reference starts (for example at half the supply during power-up): a first stage that is biased while its chopper stands still runs its output off by its core offset and needs about 1 ms to settle once chopping starts |
 | CHOP_EN | input | low holds every chopper in phase 1, synchronised to CLK |
 | BOOST_EN | input | low ties the boost capacitors to the centre tap of R2 |
 
@@ -119,10 +119,12 @@ and 1964.5 at tt, ss_cold and ff_hot.
 The project needs xschem, ngspice 45, Python 3 with numpy, scipy and pytest, Icarus Verilog 13, Verilator and g++
 for clkgen, Yosys and OpenROAD with the stock flow in $FLOW_HOME, and the sign-off command `signoff`,
 which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is
-signed off.
+signed off. The Python packages are pinned in requirements.txt, and `make chain` and `make test` install them before
+they run. Each of them stops with the name of any tool that it needs and does not find.
 
-The main job builds the netlists and runs the chain at the typical corner, printing the gain, the gain loss, the
-offset, the noise and the supply current:
+The main job builds the netlists and runs the nominal chain at the typical corner, printing the gain, the gain loss,
+the offset, the supply current and the noise. It says before each run what it simulates and about how long that
+takes (about 12 CPU-minutes in all). The mismatch runs are left to CI and to their own make targets.
 
     make chain
 
@@ -136,8 +138,9 @@ The measurement tests:
 
 `.ci/run` installs what it needs, builds, runs the tests and `signoff run` on each configuration in signoff/
 (hodrel, the whole chain, and fe_core, the drawn core with its DRC, LVS and buffer loops), and prints the wall time
-of every bench run and the open items. `make crossings`, `make mismatch` and `make -j3 review` run the longer records
-that CI leaves out and write them to doc/records.
+of every bench run and the open items. `make crossings`, `make mismatch`, `make idle-draw` (idle on ten mismatch
+samples at tt and ss_cold from a seed that CI does not use) and `make -j3 review` run the longer records that CI
+leaves out and write them to doc/records.
 
 ## Layout of the repository
 
