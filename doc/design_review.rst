@@ -5,7 +5,8 @@ The plan of Hodrel was reviewed before design work, by working concrete cases th
 row below gives a failing case that the review showed, its severity, the fix taken in the plan or the circuit, and the
 bench, make target or row that covers it. Results quoted here name the run that gave them. A second reading of the
 plan added cases 19 to 21, which were checked by simulation on the first circuit. A review of the first circuit, which
-read its netlists and ran the step bench again, found cases 11 to 18 (second table).
+read its netlists and ran the step bench again, found cases 11 to 18 (second table), and a review of the drawn
+core found cases 22 to 26 (third table).
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +194,58 @@ Review of the first circuit
      - logic_bench, logic_reset, flow_route, flow_slack and flow_derate are met, and the chain runs clkgen's
        SystemVerilog in d_cosim. clkgen_hold holds the phase over 200 us stops of CLK at every corner, and chain_clock
        counts wrong half-periods in the step run (runs of commit b365bec).
+
+Review of the drawn core
+------------------------
+
+The landing with the drawn core was read netlist by netlist once more, with single blocks simulated at the bias that
+the chain's own reference gives and the chain run at tt and at both crossings. It found cases 22 to 26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Block benches biased their block with an ideal 2 uA, while iref gives 1.41 uA at ss_cold and 2.61 uA at
+       ff_hot. At the real bias the pair cascode MC1A kept 7.8 mV over Vdsat at a thermopile common mode of 0.85 V at
+       ff_hot and was in triode at 0.80 V, and the drawn core alone read 49.9 degrees in place of 55.8.
+     - high
+     - Every block bench runs its block in the chain or, where a drive or probe needs a copy, feeds the copy from its
+       own iref at the chain's operating point. The cascode-gate diodes MCD1 and MCD2 grew from W1 to W2.5, which
+       moves Vsd from the pairs to the cascodes.
+     - blk_fe in the chain (rows fe_window_low and fe_window_high at 50 mV, fe_margin at 30 mV at 0.85 V), core_loops
+       in the first stage fed from iref (row core_buffer_pm), and every other block bench at the chain's bias (design
+       notes).
+   * - 23
+     - The local loops at each R2 end and the tail boosters of fb_gm had no port pair and no row.
+     - medium
+     - Each of them is brought out as a port pair, closed in cfia and opened by loops.
+     - Rows fb_end_pm and fb_boost_pm, 55 degrees at every corner. fc_out's replica biases are diodes fed by mirrors
+       and close no loop.
+   * - 24
+     - The crossing record showed the feedback pair before its local loops (fb_err_pct -2.38 % and -2.67 %) with no
+       row or open item.
+     - medium
+     - The record is made again on the present design, with every block bench at the chain's bias.
+     - ``make crossings`` (doc/records/crossings.txt).
+   * - 25
+     - The extraction coupled the inputs unequally: XP to BO1 13.0 fF against XN to BO2 1.6 fF, XP to VSS 29.9 fF
+       against 42.4 fF, BP to BST 10.0 fF against BN 4.4 fF.
+     - low
+     - The wiring of the two halves is mirrored, track for track and spine for spine.
+     - The extraction gives 0.37 and 0.37 fF, 45.1 and 45.2 fF, 1.71 and 1.68 fF (design notes); idle and step run
+       on it.
+   * - 26
+     - Plateaus held only on CI's seeds: on another draw one ss_cold run of idle had not settled at 0.9 ms, and the
+       first-stage ripple reached 89 mV at ff_hot.
+     - medium
+     - The chopper now starts about when the first stage is biased, because a stage that waits in phase 1 runs its
+       output off by its core offset and starts chopping up to 75 mV from its final level (design notes). The
+       larger buffer pairs lower the core offset and with it the ripple.
+     - ``make idle-draw`` (doc/records/idle-draw.txt), idle on ten samples at tt and ss_cold from a seed that CI does
+       not use; the row core_offset.
