@@ -23,10 +23,11 @@ core found cases 22 to 26 (third table).
      - high
      - lvt pairs, followers, feedback pair and X1. Pair wells on their tails, follower wells on their sources.
        VCMI = 0.85 V. The NMOS fallback is taken only if less than 30 mV remains on a side at ss_cold.
-     - blk_fe sweeps VCMI from 0.6 to 1.0 V at every corner and prints each device's margin over Vdsat and the
-       window (window_low_mv, window_high_mv), held to 30 mV by the rows fe_window_low and fe_window_high.
-       ``make crossings`` runs it at ss, 1.71 V, 85 C and ff, 1.71 V, -40 C. At ss_cold the window is 120 mV below
-       and 90 mV above 0.85 V, so the fallback was not taken.
+     - blk_fe sweeps VCMI from 0.75 to 0.95 V in the chain at every corner and prints each device's margin over
+       Vdsat and the window (window_low_mv, window_high_mv), held to 50 mV by the rows fe_window_low and
+       fe_window_high, and the worst margin at 0.85 V, held to 30 mV by fe_margin. ``make crossings`` runs it at ss,
+       1.71 V, 85 C and ff, 1.71 V, -40 C. At ss_cold the window covers the whole sweep, 100 mV on each side, so the
+       fallback was not taken.
    * - 2
      - The open-loop feedback pair with shared or VDD wells transfers gm/(gm + gmb), about 0.75, and the chain gain
        becomes 2440 to 2800.
