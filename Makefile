@@ -85,15 +85,15 @@ chain: python-packages
 	signoff sim signoff/hodrel.toml noise --corner tt --out build/chain/noise
 
 # runs too long for CI, recorded in doc/records
-BLOCKS := blk_iref blk_clkgen blk_nonov blk_chop blk_gmc blk_filt blk_fe blk_fbgm blk_fcout
+BLOCKS := blk_iref blk_clkgen blk_nonov blk_chop blk_gmc blk_filt blk_fe blk_fbgm blk_fcout blk_fcrestart
 
 crossings: netlist extracted
 	@mkdir -p doc/records
-	{ echo "written by make crossings: block benches at ss, 1.71 V, 85 C (ss_hot) and ff, 1.71 V, -40 C (ff_cold)"; \
-	  for bench in $(BLOCKS); do \
-	    signoff sim signoff/hodrel.toml $$bench --corner ss_cold --at temp=85 --out build/crossings/ss_hot; \
-	    signoff sim signoff/hodrel.toml $$bench --corner ff_hot --at vdd=1.71 --at temp=-40 --out build/crossings/ff_cold; \
-	  done; } 2>&1 | tee doc/records/crossings.txt
+	{ echo "written by make crossings at commit $$(git rev-parse --short HEAD): block benches at ss, 1.71 V, 85 C"; \
+	  echo "(ss_hot) and ff, 1.71 V, -40 C (ff_cold), each block at the chain's own bias"; \
+	  signoff sim signoff/hodrel.toml $(BLOCKS) --corner ss_cold --at temp=85 --out build/crossings/ss_hot; \
+	  signoff sim signoff/hodrel.toml $(BLOCKS) --corner ff_hot --at vdd=1.71 --at temp=-40 --out build/crossings/ff_cold; \
+	} 2>&1 | tee doc/records/crossings.txt
 
 mismatch: netlist extracted
 	@mkdir -p doc/records
