@@ -712,6 +712,21 @@ released with CLK running no later than the reference starts, for example by a p
 Clamping the first-stage output until a quarter period after the first PH edge would remove the wait altogether,
 but it needs a clamp switch in fc_out and one more clkgen output, and it was not built.
 
+### The second plateau of idle
+
+With the static clkgen the mismatch samples draw new numbers, and on CI's own seeds 4 of the 10 samples of idle at tt
+left their 200 uV plateau unsettled at 1.6 ms: the last window moved by 0.19 to 0.22 % of the step, and one
+exponential fitted from 0.2 ms after the step left 0.0126 to 0.0206 % of the step against 0.01 % (signoff sim of
+idle, 25 Dec 2026, commit 4e819e1). The draw of `make idle-draw` (seed 20261225) lost 4 of 10 at tt and 4 of 10 at
+ss_cold the same way, while every start-up plateau settled. The failing samples are those with the larger core
+offsets (ripple 24 to 80 mV at O1), whose chopper-period means carry a wobble of about 0.02 % of the step on top of
+the first stage's settling (time constant 88 us at tt). The same samples failed with 800 um2 pairs and W2 cascode-gate
+diodes (on the schematic), with the former start-up sequence, with xtrtol 3 in place of 7, and with a clock whose
+threshold crossings fall on time points of their own, so the wobble did not come from any of those. Held for 0.85 ms
+instead of 0.7 ms, the plateau ends where the exponential has fallen below the window test's 0.05 %, and the five tt
+samples of CI's seeds that were tried all settled, samples 4 and 5 with offsets of 1.04 and -3.02 uV. idle now runs to
+1.75 ms, about 9 % longer, which the static clkgen more than pays for.
+
 ## Numerical wobble of the period means
 
 The mismatch runs that did not settle share one cause, which lies in the simulation. Sample 1 has the largest core
