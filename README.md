@@ -32,38 +32,50 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 
 ## Results
 
-Figures from the CI run of commit f3010cb (`.ci/run` on a clean clone, 24 Dec 2026). fe_core is simulated from the
-extraction of its drawn layout (DRC and LVS clean, 51860 um2), and every other cell from its schematic; signoff's own
-table calls the chain "the schematic" for that reason. Rows with mismatch give the range over their samples.
+Figures from the CI run of commit 075d517 (`.ci/run` on a clean clone with an empty HOME, 25 Dec 2026, 21.7 minutes
+on 8 cores). fe_core is simulated from the extraction of its drawn layout (DRC and LVS clean, 56998 um2), and every
+other cell from its schematic; signoff's own table calls the chain "the schematic" for that reason. Every block bench
+runs its block in the chain, or a copy fed from its own reference at the chain's operating point. Rows with mismatch
+give the range over their samples.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain (V/V) | 1900 to 2060 | 1993.4 | 1971.4 | 1964.2 | met |
-| gain_loss (%) | -1 to 1 | -0.032 | -0.025 | 0.029 | met |
-| offset (uV) | -25 to 25 | -0.74 | -0.54 | -0.79 | met |
-| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -9.4 to 4.3 | | | met |
-| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | -9.7 to 2.7 | -9.4 to 3.1 | met |
-| noise (nV/rtHz) | 40 | 25.5 | 25.5 | 25.7 | met (stretch 25 missed) |
-| psrr (uV) | 20 | 0.23 | 0.21 | 0.27 | met |
-| psrr_mismatch, 3 samples (uV) | 20 | 0.75 to 3.63 | 1.30 to 6.99 | 0.52 to 2.09 | met |
-| linearity (%) | 1 | 0.044 | 0.007 | 0.041 | met |
+| gain (V/V) | 1900 to 2060 | 1974.9 | 1941.3 | 1966.9 | met |
+| gain_loss (%) | -1 to 1 | 0.031 | 0.062 | 0.062 | met |
+| offset (uV) | -25 to 25 | -1.90 | -1.91 | -1.96 | met |
+| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -8.2 to 4.4 | | | met |
+| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | -9.3 to 4.0 | -8.6 to 2.8 | met |
+| noise (nV/rtHz) | 40 | 25.9 | 27.0 | 25.7 | met (stretch 25 missed) |
+| psrr (uV) | 20 | 0.23 | 0.24 | 0.23 | met |
+| psrr_mismatch, 3 samples (uV) | 20 | 0.58 to 2.65 | 1.00 to 4.84 | 0.39 to 1.54 | met |
+| linearity (%) | 1 | 0.044 | 0.007 | 0.042 | met |
 | supply current (uA) | 400 | 266 | | | met |
-| pm_buffer (deg) | 55 | 62.5 | 64.7 | 62.1 | met |
+| pm_buffer (deg) | 55 | 61.0 | 64.1 | 59.3 | met |
 | pm_main (deg) | 55 | 90.0 | 90.0 | 90.0 | met |
 | pm_cmfb (deg) | 55 | 72.7 | 78.5 | 66.8 | met |
 | pm_filter_cm (deg) | 55 | 64.5 | 64.1 | 66.1 | met |
-| boost_loop | 0.5 | 0.0029 | 0.0032 | 0.0027 | met |
+| boost_loop | 0.5 | 0.0028 | 0.0032 | 0.0026 | met |
 | ref_start (uA) | 0.5 | 1.95 | 1.41 | 2.61 | met |
-| core_buffer_pm, drawn core alone (deg) | 55 | 58.5 | 69.8 | 55.8 | met |
+| core_buffer_pm, drawn core in the first stage (deg) | 55 | 61.0 | 64.1 | 59.3 | met |
+| fe_window_low, fe_window_high (mV) | 50 | 100, 100 | 100, 100 | 75, 100 | met |
+| fe_margin at 0.85 V (mV) | 30 | 57.3 | 37.7 | 76.5 | met |
+| fcout_headroom (mV) | 50 | 102.1 | 85.9 | 64.2 | met |
+| fcout_restart (V) | 0.75 to 0.85 | | 0.754 | | met |
+| fb_transfer (%) | -0.5 to 0.5 | -0.14 | -0.11 | -0.12 | met |
+| fb_end_charge (fF) | -30 to 30 | 9.2 | -0.4 | 14.5 | met |
+| fb_end_pm, fb_boost_pm (deg) | 55 | 76.1, 87.4 | 86.1, 89.9 | 67.8, 78.0 | met |
+| cm_parasitic | 0.5 | 0.37 | 0.45 | 0.46 | met |
 | main_loop_dc (dB) | 46 | 80.7 | 80.1 | 66.9 | met |
-| fb_transfer (%) | -0.5 to 0.5 | -0.17 | -0.08 | -0.19 | met |
-| core_offset, 10 samples, 3 sigma (mV) | 2.5 | 2.66 | | | open |
+| filter_gain (V/V) | 3.96 to 4.04 | 3.995 | 3.995 | 3.993 | met |
+| core_offset, 10 samples, 3 sigma about the mean (mV) | 2.5 | 2.28 | | | met |
+| clkgen_hold, chain_clock (wrong edges) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| logic_bench, logic_reset, flow_route | 0 | 0, 0, 0 | | | met |
+| flow_slack (ns), flow_derate (%) | 0, 5 | 0.204, 5 | | | met |
 
 The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since
-ngspice has no periodic noise analysis. Rows that are not met, and parts that are not built yet (the real-number
-model and its rows), are listed in signoff/pending with their figures and
-reasons. doc/records/ci-times.txt holds the time of every bench run in that CI run, which took 28.8 minutes on 8 cores; a
-later run of the same decks on the same machine took 39.3 minutes, with every run about 40 % slower.
+ngspice has no periodic noise analysis. The real-number model and its row model_gain are not built yet, and they
+stand in signoff/pending with the project's other open items. doc/records/ci-times.txt holds the time of every bench
+run in that CI run (about 150 CPU-minutes of bench runs).
 
 ## Logic
 
