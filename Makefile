@@ -53,7 +53,7 @@ schematics:
 	python3 xschem/gen/gen_fc_out.py xschem/fc_out.sch
 
 # python packages from the pinned list, and the tools that each job calls
-PIP := python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+PIP := python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 CHAIN_TOOLS := xschem ngspice verilator g++ magic signoff
 TEST_TOOLS := python3
 
