@@ -655,6 +655,10 @@ to +1.05 mV with a sigma of 0.725 mV, so the row reads 2.28 mV and is met. The s
 pairs gave 2.30 mV against 2.50 mV (above), and they are kept for that margin. core_loops
 gives 61.0, 64.1 and 59.3 degrees at tt, ss_cold and ff_hot at the same commit.
 
+The change costs gain and noise. In the CI run of commit 075d517 the chain gain is 1974.9, 1941.3 and 1966.9 at tt,
+ss_cold and ff_hot, against 1993.4, 1971.4 and 1964.2 in the CI run of f3010cb, since the buffer loops lose 2 to
+3 dB at tt and ss_cold, and the noise bench gives 25.9, 27.0 and 25.7 nV/rtHz against 25.5, 25.5 and 25.7.
+
 ## Start-up of a mismatched chain
 
 With mismatch the chain starts with a transient of up to 60 mV at the output 0.3 ms after the reset, which then
