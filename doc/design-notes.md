@@ -656,8 +656,9 @@ pairs gave 2.30 mV against 2.50 mV (above), and they are kept for that margin. c
 gives 61.0, 64.1 and 59.3 degrees at tt, ss_cold and ff_hot at the same commit.
 
 The change costs gain and noise. In the CI run of commit 075d517 the chain gain is 1974.9, 1941.3 and 1966.9 at tt,
-ss_cold and ff_hot, against 1993.4, 1971.4 and 1964.2 in the CI run of f3010cb, since the buffer loops lose 2 to
-3 dB at tt and ss_cold, and the noise bench gives 25.9, 27.0 and 25.7 nV/rtHz against 25.5, 25.5 and 25.7.
+ss_cold and ff_hot, against 1993.4, 1971.4 and 1964.2 in the CI run of f3010cb, and the noise bench gives 25.9, 27.0
+and 25.7 nV/rtHz against 25.5, 25.5 and 25.7. The buffer loops have 2 to 3 dB less gain at DC at tt and ss_cold, and
+the larger compensation slows their settling after each chopper edge. The loss was not split between the two.
 
 ## Start-up of a mismatched chain
 
