@@ -727,10 +727,14 @@ ss_cold the same way, while every start-up plateau settled. The failing samples 
 offsets (ripple 24 to 80 mV at O1), whose chopper-period means carry a wobble of about 0.02 % of the step on top of
 the first stage's settling (time constant 88 us at tt). The same samples failed with 800 um2 pairs and W2 cascode-gate
 diodes (on the schematic), with the former start-up sequence, with xtrtol 3 in place of 7, and with a clock whose
-threshold crossings fall on time points of their own, so the wobble did not come from any of those. Held for 0.85 ms
-instead of 0.7 ms, the plateau ends where the exponential has fallen below the window test's 0.05 %, and the five tt
-samples of CI's seeds that were tried all settled, samples 4 and 5 with offsets of 1.04 and -3.02 uV. idle now runs to
-1.75 ms, about 9 % longer, which the static clkgen more than pays for.
+threshold crossings fall on time points of their own, so the wobble did not come from any of those.
+
+The plateau is now held until the exponential has fallen well below the window test's 0.05 % at the slowest corner,
+so that the wobble no longer decides. Held for 0.85 ms, every run of CI's seeds settled (CI run of commit 075d517),
+but `make idle-draw` still lost three ss_cold samples, whose first stage settles with about 117 us (last window 0.095
+to 0.149 %, fit residual 0.0105 to 0.025 %). Held for 1.05 ms, all 20 runs of that draw settled, with offsets of -13.0
+to +11.2 uV at tt and -14.1 to +14.4 uV at ss_cold and ripple up to 78 mV at tt (doc/records/idle-draw.txt). idle now
+runs to 1.95 ms, about 22 % longer than before, which the static clkgen more than pays for.
 
 ## Numerical wobble of the period means
 
