@@ -247,6 +247,7 @@ the chain's own reference gives and the chain run at tt and at both crossings. I
      - medium
      - The chopper now starts about when the first stage is biased, because a stage that waits in phase 1 runs its
        output off by its core offset and starts chopping up to 75 mV from its final level (design notes). The
-       larger buffer pairs lower the core offset and with it the ripple.
+       larger buffer pairs lower the core offset and with it the ripple. The 200 uV plateau of idle is held for
+       1.05 ms, since samples with a large core offset carry a wobble that a fit of a shorter plateau does not pass.
      - ``make idle-draw`` (doc/records/idle-draw.txt), idle on ten samples at tt and ss_cold from a seed that CI does
-       not use; the row core_offset.
+       not use: all 20 runs settle, with offsets of -14.1 to +14.4 uV and ripple up to 78 mV. The row core_offset.
