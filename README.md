@@ -32,7 +32,7 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 
 ## Results
 
-Figures from the CI run of commit 075d517 (`.ci/run` on a clean clone with an empty HOME, 25 Dec 2026, 21.7 minutes
+Figures from the CI run of commit 0f124f5 (`.ci/run` on a clean clone with an empty HOME, 25 Dec 2026, 19.7 minutes
 on 8 cores). fe_core is simulated from the extraction of its drawn layout (DRC and LVS clean, 56998 um2), and every
 other cell from its schematic; signoff's own table calls the chain "the schematic" for that reason. Every block bench
 runs its block in the chain, or a copy fed from its own reference at the chain's operating point. Rows with mismatch
@@ -75,7 +75,7 @@ give the range over their samples.
 The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since
 ngspice has no periodic noise analysis. The real-number model and its row model_gain are not built yet, and they
 stand in signoff/pending with the project's other open items. doc/records/ci-times.txt holds the time of every bench
-run in that CI run (about 150 CPU-minutes of bench runs).
+run in that CI run (138 CPU-minutes of bench runs).
 
 ## Logic
 
