@@ -186,9 +186,9 @@ def lowest_margin(folder, names):
     return min(phase_margin(*loop_gain(folder / name)) for name in names)
 
 
-def buffer_margin(folder):
+def buffer_margin(folder, suffix=""):
     """Lower phase margin of the two buffer loops, opened together in common mode and differentially."""
-    return lowest_margin(folder, ("loops_buf_cm.dat", "loops_buf_dm.dat"))
+    return lowest_margin(folder, (f"loops_buf_cm{suffix}.dat", f"loops_buf_dm{suffix}.dat"))
 
 
 def filter_margin(folder):
@@ -223,7 +223,12 @@ def loops(folder, environ):
 
 def core_loops(folder, environ):
     check_gates(folder / "gates.dat", environment_float(environ, "SIGNOFF_VDD"))
-    return {"buf_pm_deg": buffer_margin(folder)}
+
+    # from the thermopile models, then from 0 ohm sources
+    return {
+        "buf_pm_deg": measured(lambda: buffer_margin(folder, "_rs75k")),
+        "buf0_pm_deg": measured(lambda: buffer_margin(folder, "_rs0")),
+    }
 
 
 def input_capacitance(path, at=FCH, max_ratio=1.3):

@@ -228,42 +228,67 @@ def test_loops_bench_without_the_parasitic_loop_fails_both_common_mode_figures(t
     assert figures["buf_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 5e6), abs=0.3)
 
 
-# core_loops: the buffer loops of the drawn core in the first stage
+# core_loops: the buffer loops of the drawn core in the first stage, from the thermopile models and from 0 ohm
 
-@pytest.mark.parametrize("buffer_cm, buffer_dm", [(5e6, 20e6), (20e6, 5e6)])
-def test_core_loops_takes_the_lower_buffer_margin(tmp_path, buffer_cm, buffer_dm):
-    op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.0})
-    loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_cm))
-    loop_file(tmp_path / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, buffer_dm))
-    figures = core_loops(tmp_path, VDD)
+def core_loops_folder(folder, thermopile=(5e6, 20e6), short=(20e6, 8e6)):
+    op_file(folder / "gates.dat", {"p1": 1.8, "p1b": 0.0})
+    for suffix, poles in (("_rs75k", thermopile), ("_rs0", short)):
+        for mode, pole in zip(("cm", "dm"), poles):
+            loop_file(folder / f"loops_buf_{mode}{suffix}.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, pole))
+    return folder
+
+
+@pytest.mark.parametrize("thermopile, short", [((5e6, 20e6), (20e6, 8e6)), ((20e6, 5e6), (8e6, 20e6))])
+def test_core_loops_takes_the_lower_buffer_margin_of_each_source(tmp_path, thermopile, short):
+    figures = core_loops(core_loops_folder(tmp_path, thermopile, short), VDD)
     assert figures["buf_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 5e6), abs=0.3)
+    assert figures["buf0_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 8e6), abs=0.3)
+
+
+def test_core_loops_keeps_the_sources_apart(tmp_path):
+    figures = core_loops(core_loops_folder(tmp_path, (20e6, 20e6), (3e6, 20e6)), VDD)
+    assert figures["buf_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 20e6), abs=0.3)
+    assert figures["buf0_pm_deg"] == pytest.approx(exact_margin(1000.0, 1e3, 3e6), abs=0.3)
 
 
 def test_core_loops_with_a_gate_off_its_rail_fails(tmp_path):
+    core_loops_folder(tmp_path)
     op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.9})
-    loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 5e6))
-    loop_file(tmp_path / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 20e6))
     with pytest.raises(MeasurementError, match="not at a rail"):
         core_loops(tmp_path, VDD)
 
 
 def test_core_loops_without_the_gates_fails(tmp_path):
-    loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 5e6))
-    loop_file(tmp_path / "loops_buf_dm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 20e6))
+    core_loops_folder(tmp_path)
+    (tmp_path / "gates.dat").unlink()
     with pytest.raises(MeasurementError):
         core_loops(tmp_path, VDD)
 
 
-def test_core_loops_without_the_differential_loop_fails(tmp_path):
-    op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.0})
-    loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 5e6))
-    with pytest.raises(MeasurementError):
-        core_loops(tmp_path, VDD)
+@pytest.mark.parametrize("name, figure, other", [
+    ("loops_buf_dm_rs75k.dat", "buf_pm_deg", "buf0_pm_deg"),
+    ("loops_buf_cm_rs0.dat", "buf0_pm_deg", "buf_pm_deg"),
+])
+def test_core_loops_without_one_loop_fails_that_figure(tmp_path, name, figure, other):
+    core_loops_folder(tmp_path)
+    (tmp_path / name).unlink()
+    figures = core_loops(tmp_path, VDD)
+    assert "file is missing" in str(figures[figure])
+    assert not isinstance(figures[other], MeasurementError)
 
 
-def test_core_loops_with_a_wrong_sign_loop_fails(tmp_path):
-    op_file(tmp_path / "gates.dat", {"p1": 1.8, "p1b": 0.0})
-    loop_file(tmp_path / "loops_buf_cm.dat", FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 5e6))
-    loop_file(tmp_path / "loops_buf_dm.dat", FREQUENCY, -two_pole(FREQUENCY, 1000.0, 1e3, 20e6))
-    with pytest.raises(MeasurementError, match="check its sign"):
-        core_loops(tmp_path, VDD)
+def test_core_loops_with_a_garbled_loop_fails_that_figure(tmp_path):
+    core_loops_folder(tmp_path)
+    path = tmp_path / "loops_buf_dm_rs0.dat"
+    path.write_text(path.read_text().replace("e+", "x+", 1))
+    figures = core_loops(tmp_path, VDD)
+    assert isinstance(figures["buf0_pm_deg"], MeasurementError)
+    assert not isinstance(figures["buf_pm_deg"], MeasurementError)
+
+
+def test_core_loops_with_a_wrong_sign_loop_fails_that_figure(tmp_path):
+    core_loops_folder(tmp_path)
+    loop_file(tmp_path / "loops_buf_dm_rs75k.dat", FREQUENCY, -two_pole(FREQUENCY, 1000.0, 1e3, 20e6))
+    figures = core_loops(tmp_path, VDD)
+    assert "check its sign" in str(figures["buf_pm_deg"])
+    assert not isinstance(figures["buf0_pm_deg"], MeasurementError)
