@@ -11,7 +11,7 @@ set margin 0.9
 # mirror partners, the left-hand net first
 set mirror {
     XP XN BP BN BO1 BO2 ZB1 ZB2 SP SN DP DN TP TN INP INN T1 T2 D1 D2 CG1 CG2 CA1 CA2 CB1 CB2 FBP FBN
-    SL1A SL2A SL1B SL2B RL1AM RL2AM RL1BM RL2BM
+    SL1A SL2A SL1B SL2B RL1AM RL2AM RL1BM RL2BM CM1 CM2
 }
 dict for {left right} $mirror { dict set mirror $right $left }
 
@@ -330,9 +330,13 @@ load $top
 # an input and VSS keeps the input's capacitance to ground down.
 set rows {
   {
-    {tracks {XP XN} - VSS {BP BN} {ZB1 ZB2} {BO1 BO2}}
-    {ring p VSS} {res XRZ1 20 VSS ZB1} {end} {cap XCO1 27 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid}
-    {space 3} {cap XCB2 2 XN BN} {cap XCO2 27 BO2 ZB2} {ring p VSS} {res XRZ2 20 VSS ZB2} {end}
+    {tracks {XP XN} - VSS {BP BN} {ZB1 ZB2} {BO1 BO2} {CM1 CM2} RC}
+    {ring p VSS} {mos XMCM1_0 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM1 VSS} {end}
+    {ring p VSS} {mos XMCM1_1 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM1 VSS} {res XRCM1 10 RC CM1}
+    {res XRZ1 20 VSS ZB1} {end} {cap XCO1 27 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid}
+    {space 3} {cap XCB2 2 XN BN} {cap XCO2 27 BO2 ZB2} {ring p VSS} {res XRZ2 20 VSS ZB2}
+    {res XRCM2 10 RC CM2} {mos XMCM2_1 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM2 VSS} {end}
+    {ring p VSS} {mos XMCM2_0 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM2 VSS} {end}
   }
   {
     {tracks {RL1AM RL2AM} {RL1BM RL2BM} {SL1A SL2A} {SL1B SL2B} VSS}

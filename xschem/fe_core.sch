@@ -277,6 +277,25 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=20 model=res_hi
 C {lab_pin.sym} 1800 -130 0 1 {name=l324 lab=ZB2}
 C {lab_pin.sym} 1800 -70 0 1 {name=l325 lab=VSS}
 C {lab_pin.sym} 1780 -100 0 0 {name=l326 lab=VSS}
+T {common-mode damping of the buffer loops: R1 carries no common-mode current, so the followers run undegenerated and that loop crosses near 19 MHz at ff_hot from a 0 ohm source. 2 x (8 kohm + 4.7 pF) from RC to VSS degenerate them for common mode above about 1 MHz and leave the differential loop alone, since RC is its virtual ground. The nfet gates sit at RC, about 0.87 V, well inside inversion at every corner} 2400 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -100 0 0 {name=RCM1 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -130 0 1 {name=l360 lab=RC}
+C {lab_pin.sym} 2400 -70 0 1 {name=l361 lab=CM1}
+C {lab_pin.sym} 2380 -100 0 0 {name=l362 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 0 {name=MCM1 W=80 L=8 nf=4 mult=1 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -130 0 1 {name=l363 lab=VSS}
+C {lab_pin.sym} 2580 -100 0 0 {name=l364 lab=CM1}
+C {lab_pin.sym} 2620 -70 0 1 {name=l365 lab=VSS}
+C {lab_pin.sym} 2620 -100 0 1 {name=l366 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 -100 0 0 {name=RCM2 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -130 0 1 {name=l367 lab=RC}
+C {lab_pin.sym} 2800 -70 0 1 {name=l368 lab=CM2}
+C {lab_pin.sym} 2780 -100 0 0 {name=l369 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -100 0 0 {name=MCM2 W=80 L=8 nf=4 mult=1 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -130 0 1 {name=l370 lab=VSS}
+C {lab_pin.sym} 2980 -100 0 0 {name=l371 lab=CM2}
+C {lab_pin.sym} 3020 -70 0 1 {name=l372 lab=VSS}
+C {lab_pin.sym} 3020 -100 0 1 {name=l373 lab=VSS}
 C {iopin.sym} -400 -1000 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -960 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -920 0 0 {name=p3 lab=INP}
