@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: review common-mode all netlist layout extracted layout-png schematics test chain crossings mismatch idle-draw clean
+.PHONY: review common-mode loop-crossings all netlist layout extracted layout-png schematics test chain crossings mismatch idle-draw clean
 
 all: netlist
 
@@ -85,6 +85,16 @@ chain: python-packages
 	signoff sim signoff/hodrel.toml noise --corner tt --out build/chain/noise
 
 # runs too long for CI, recorded in doc/records
+
+# both buffer loops of the drawn core, from the thermopile models and from 0 ohm sources, at the hot crossings
+loop-crossings: netlist layout
+	@mkdir -p doc/records
+	{ echo "written by make loop-crossings at commit $$(git rev-parse --short HEAD): core_loops at ff, 1.71 V, 85 C and"; \
+	  echo "at tt, 1.89 V, 85 C (buf_pm_deg from the thermopile models, buf0_pm_deg from 0 Ohm sources)"; \
+	  signoff sim signoff/fe_core.toml core_loops --corner ff_hot --at vdd=1.71 --out build/loop-crossings/ff_low; \
+	  signoff sim signoff/fe_core.toml core_loops --corner tt --at vdd=1.89 --at temp=85 --out build/loop-crossings/tt_hot; \
+	} 2>&1 | tee doc/records/loop-crossings.txt
+
 BLOCKS := blk_iref blk_clkgen blk_nonov blk_chop blk_gmc blk_filt blk_fe blk_fbgm blk_fcout blk_fcrestart
 
 crossings: netlist extracted

@@ -332,10 +332,10 @@ set rows {
   {
     {tracks {XP XN} - VSS {BP BN} {ZB1 ZB2} {BO1 BO2} {CM1 CM2} RC}
     {ring p VSS} {mos XMCM1_0 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM1 VSS} {end}
-    {ring p VSS} {mos XMCM1_1 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM1 VSS} {res XRCM1 10 RC CM1}
+    {ring p VSS} {mos XMCM1_1 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM1 VSS} {res XRCM1 25 RC CM1}
     {res XRZ1 20 VSS ZB1} {end} {cap XCO1 27 BO1 ZB1} {cap XCB1 2 XP BP} {space 3} {mid}
     {space 3} {cap XCB2 2 XN BN} {cap XCO2 27 BO2 ZB2} {ring p VSS} {res XRZ2 20 VSS ZB2}
-    {res XRCM2 10 RC CM2} {mos XMCM2_1 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM2 VSS} {end}
+    {res XRCM2 25 RC CM2} {mos XMCM2_1 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM2 VSS} {end}
     {ring p VSS} {mos XMCM2_0 sky130_fd_pr__nfet_01v8 20 8 2 VSS CM2 VSS} {end}
   }
   {

@@ -277,8 +277,8 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -100 0 0 {name=RZ2 W=0.5 L=20 model=res_hi
 C {lab_pin.sym} 1800 -130 0 1 {name=l324 lab=ZB2}
 C {lab_pin.sym} 1800 -70 0 1 {name=l325 lab=VSS}
 C {lab_pin.sym} 1780 -100 0 0 {name=l326 lab=VSS}
-T {common-mode damping of the buffer loops: R1 carries no common-mode current, so the followers run undegenerated and that loop crosses near 19 MHz at ff_hot from a 0 ohm source. 2 x (8 kohm + 4.7 pF) from RC to VSS degenerate them for common mode above about 1 MHz and leave the differential loop alone, since RC is its virtual ground. The nfet gates sit at RC, about 0.87 V, well inside inversion at every corner} 2400 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 -100 0 0 {name=RCM1 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+T {common-mode damping of the buffer loops: R1 carries no common-mode current, so the followers are undegenerated for common mode and, from a low-impedance source, that loop crosses near 19 MHz at ff_hot. 20 kohm in series with 4.7 pF per side from RC to VSS degenerates them above about 1 MHz. RC is the differential virtual ground, so the differential loop is unchanged. Less resistance lowers the crossing further but leaves less margin from a 10 to 20 kohm source. The nfet gates sit at RC (about 0.87 V), in inversion at every corner} 2400 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 -100 0 0 {name=RCM1 W=0.5 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -130 0 1 {name=l360 lab=RC}
 C {lab_pin.sym} 2400 -70 0 1 {name=l361 lab=CM1}
 C {lab_pin.sym} 2380 -100 0 0 {name=l362 lab=VSS}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 2620 -130 0 1 {name=l363 lab=VSS}
 C {lab_pin.sym} 2580 -100 0 0 {name=l364 lab=CM1}
 C {lab_pin.sym} 2620 -70 0 1 {name=l365 lab=VSS}
 C {lab_pin.sym} 2620 -100 0 1 {name=l366 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 -100 0 0 {name=RCM2 W=0.5 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 -100 0 0 {name=RCM2 W=0.5 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -130 0 1 {name=l367 lab=RC}
 C {lab_pin.sym} 2800 -70 0 1 {name=l368 lab=CM2}
 C {lab_pin.sym} 2780 -100 0 0 {name=l369 lab=VSS}
