@@ -6,7 +6,7 @@ row below gives a failing case that the review showed, its severity, the fix tak
 bench, make target or row that covers it. Results quoted here name the run that gave them. A second reading of the
 plan added cases 19 to 21, which were checked by simulation on the first circuit. A review of the first circuit, which
 read its netlists and ran the step bench again, found cases 11 to 18 (second table), and a review of the drawn
-core found cases 22 to 26 (third table).
+core found cases 22 to 26 (third table), to which case 27 was added later.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,8 @@ Review of the drawn core
 ------------------------
 
 The landing with the drawn core was read netlist by netlist once more, with single blocks simulated at the bias that
-the chain's own reference gives and the chain run at tt and at both crossings. It found cases 22 to 26.
+the chain's own reference gives and the chain run at tt and at both crossings. It found cases 22 to 26. Case 27 came from a later run of the buffer
+loops from 0 Ohm sources.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +252,8 @@ the chain's own reference gives and the chain run at tt and at both crossings. I
        1.05 ms, since samples with a large core offset carry a wobble that a fit of a shorter plateau does not pass.
      - ``make idle-draw`` (doc/records/idle-draw.txt), idle on ten samples at tt and ss_cold from a seed that CI does
        not use: all 20 runs settle, with offsets of -14.1 to +14.4 uV and ripple up to 78 mV. The row core_offset.
+   * - 27
+     - From 0 Ohm sources the common-mode buffer loop kept 48.0 degrees at ff_hot.
+     - high
+     - 20 kOhm with 4.7 pF per side from the follower tail RC to VSS (design notes).
+     - Row core_buffer_pm_rs0 and ``make loop-crossings``.

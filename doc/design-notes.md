@@ -970,3 +970,60 @@ bench assumed before, so the edges are about five times faster and nonov draws a
 ss_cold. The overlap of 24 to 42 mV peaks as the other phase rises, 14 to 19 ns after the first has fallen, so it is
 coupling into the low gate line, not a conduction overlap. Every bench now takes 12 to 80 s per
 corner, against 1 to 52 s.
+
+## Common-mode buffer loop from a low-impedance source
+
+The loop benches fed both inputs only through the thermopile models, while the step bench also runs the chain from
+0 Ohm sources for the gain-loss row. From 0 Ohm, core_loops on the extraction gave a common-mode margin of 57.7, 67.5
+and 48.0 degrees at tt, ss_cold and ff_hot, 49.4 at ff, 1.71 V, 85 C and 50.2 at tt, 1.89 V, 85 C (commit 0599f15).
+The differential loop kept 86 degrees or more.
+
+R1 carries no common-mode current, so for common mode the followers see only the tail source MFT and transfer about 1,
+against 0.28 into R1/2 differentially, and the common-mode loop has 11 dB more gain (45.9 against 34.9 dB at ff_hot).
+From 75 kOhm the pair gates follow their tails through the gate capacitance and that loop crosses near 6 MHz. With
+the gates held by a low-impedance source it crossed at 19 MHz at ff_hot, where its phase falls steeply (-124 degrees
+at 16 MHz, -134 at 20 MHz, -163 at 32 MHz).
+
+The fix is a series RC from the follower tail RC to VSS in each half, 20 kOhm (res_high_po W0.5 L25) and 4.7 pF (an
+nfet_01v8 of W80 L8 with its gate at RC, about 0.87 V, in inversion at every corner). RC is the differential loop's
+virtual ground, so only the common mode sees the branches. Above about 1 MHz each follower sees R1/2 plus twice the
+branch resistance, which lowers the common-mode crossing at ff_hot from 19 to 16 MHz, and the differential loop and
+the chain gain are unchanged (step at ss_cold and ff_hot with the first branches: 1941.2 and 1966.7, against 1941.3
+and 1966.9). Each nfet is drawn as two 2-finger devices in p-tap rings of their own, since one 4-finger device in a
+shared ring left the middle of its diffusion more than 15 um from a tap (LU.2). The core grew from 56998 to
+57776 um2.
+
+Five networks were tried, the first two with ideal parts added to the extraction of commit 0599f15 and the other
+three drawn. Margins in degrees at ff_hot, the lower of the common-mode and differential margins:
+
+| Network from RC to VSS | 0 Ohm | 10 kOhm | thermopile models | Result |
+|---|---|---|---|---|
+| 20, 50 or 100 pF alone | 40.8, 48.5, 58.4 | | | the capacitor alone puts a lag where the loop crosses, as the first circuit showed |
+| 10 pF with 4 kOhm | 63.6 | 53.4 | 59.3 | |
+| 2 x (8 kOhm + 4.7 pF), commit 1442723 | 63.5 | 51.3 | 59.3 | too little margin from 10 kOhm |
+| 2 x (16 kOhm + 4.7 pF), not committed | 60.4 | 56.0 | 59.3 | 54.8 from 10 kOhm at ff, 1.71 V, 85 C |
+| 2 x (20 kOhm + 4.7 pF), commit 07ec6d7 | 58.8 | 56.8 | 59.3 | kept |
+
+From a source of 10 to 20 kOhm the pair gates and the source make a phase dip to about -124 degrees at 6 to 8 MHz.
+Without the branches the loop crossed beyond it, at 10 MHz from 10 kOhm (60.1 degrees at ff_hot). The branches move
+that crossing into the dip, and less branch resistance moves it further in. At ff, 1.71 V, 85 C, 20 kOhm per side
+gives up 1.3 degrees at 0 Ohm against 16 kOhm for 1.0 degree at 10 kOhm.
+
+Source sweep of both buffer loops on the extraction of commit 07ec6d7, the lower of the common-mode and differential
+margins in degrees. The runs used a copy of core_loops with other source resistances in its list (not kept in the
+repository), and the 75 kOhm and 0 Ohm figures are core_loops itself:
+
+| Source | tt | ss_cold | ff_hot | ff, 1.71 V, 85 C | tt, 1.89 V, 85 C | ss, 1.71 V, 85 C | ff, 1.71 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| 0 Ohm | 67.3 | 70.9 | 58.8 | 58.8 | 61.6 | 65.0 | 68.1 |
+| 1 kOhm | | | 58.4 | 58.1 | 61.8 | | |
+| 3 kOhm | | | 57.9 | 57.1 | 62.0 | | |
+| 10 kOhm | 61.3 | 62.9 | 56.8 | 55.8 | 60.8 | 62.1 | 58.3 |
+| 20 kOhm | 61.6 | 62.0 | 59.1 | 57.9 | 61.8 | 62.6 | 59.1 |
+| 30 kOhm | | | 60.2 | 60.2 | 63.5 | | |
+| 75 kOhm (thermopile models) | 61.0 | 64.1 | 59.3 | 59.0 | 60.3 | 61.7 | 60.5 |
+| 150 kOhm | | | 64.0 | 63.6 | 63.4 | | |
+
+Every source in the table keeps the loops above 55 degrees with the thermopile model's capacitance (1 pF in four
+joints). With 0.4 pF in all, the 75 kOhm source leaves the differential loop 49.6 degrees at ff_hot, as before the
+branches, and 30 kOhm leaves the common-mode loop 49.9 degrees.
