@@ -143,27 +143,6 @@ def test_loops_bench_takes_the_lower_margin_of_each_fb_gm_pair(tmp_path, fb_end,
     assert figures["fb_boost_pm_deg"] == pytest.approx(exact_margin(3e3, 1e3, 4e6), abs=0.3)
 
 
-@pytest.mark.parametrize("name, figure, other", [
-    ("loops_fb_oan.dat", "fb_end_pm_deg", "fb_boost_pm_deg"),
-    ("loops_fb_pcp.dat", "fb_boost_pm_deg", "fb_end_pm_deg"),
-])
-def test_loops_bench_with_a_missing_fb_gm_loop_fails_that_figure(tmp_path, name, figure, other):
-    loops_folder(tmp_path)
-    (tmp_path / name).unlink()
-    figures = loops(tmp_path, VDD)
-    assert "file is missing" in str(figures[figure])
-    assert not isinstance(figures[other], MeasurementError)
-
-
-def test_loops_bench_with_a_garbled_fb_gm_loop_fails_that_figure(tmp_path):
-    loops_folder(tmp_path)
-    path = tmp_path / "loops_fb_oap.dat"
-    path.write_text(path.read_text().replace("e+", "x+", 1))
-    figures = loops(tmp_path, VDD)
-    assert isinstance(figures["fb_end_pm_deg"], MeasurementError)
-    assert figures["fb_boost_pm_deg"] == pytest.approx(exact_margin(3e3, 1e3, 4e6), abs=0.3)
-
-
 def test_loops_bench_with_a_wrong_sign_booster_fails_that_figure(tmp_path):
     loops_folder(tmp_path)
     loop_file(tmp_path / "loops_fb_pcn.dat", FREQUENCY, -two_pole(FREQUENCY, 3e3, 1e3, 4e6))
@@ -265,25 +244,33 @@ def test_core_loops_without_the_gates_fails(tmp_path):
         core_loops(tmp_path, VDD)
 
 
-@pytest.mark.parametrize("name, figure, other", [
-    ("loops_buf_dm_rs75k.dat", "buf_pm_deg", "buf0_pm_deg"),
-    ("loops_buf_cm_rs0.dat", "buf0_pm_deg", "buf_pm_deg"),
+# a missing or garbled loop file fails its own figure and leaves the others standing
+
+@pytest.mark.parametrize("bench, make_folder, name, figure, other", [
+    (loops, loops_folder, "loops_fb_oan.dat", "fb_end_pm_deg", "fb_boost_pm_deg"),
+    (loops, loops_folder, "loops_fb_pcp.dat", "fb_boost_pm_deg", "fb_end_pm_deg"),
+    (core_loops, core_loops_folder, "loops_buf_dm_rs75k.dat", "buf_pm_deg", "buf0_pm_deg"),
+    (core_loops, core_loops_folder, "loops_buf_cm_rs0.dat", "buf0_pm_deg", "buf_pm_deg"),
 ])
-def test_core_loops_without_one_loop_fails_that_figure(tmp_path, name, figure, other):
-    core_loops_folder(tmp_path)
+def test_a_missing_loop_fails_only_its_figure(tmp_path, bench, make_folder, name, figure, other):
+    make_folder(tmp_path)
     (tmp_path / name).unlink()
-    figures = core_loops(tmp_path, VDD)
+    figures = bench(tmp_path, VDD)
     assert "file is missing" in str(figures[figure])
     assert not isinstance(figures[other], MeasurementError)
 
 
-def test_core_loops_with_a_garbled_loop_fails_that_figure(tmp_path):
-    core_loops_folder(tmp_path)
-    path = tmp_path / "loops_buf_dm_rs0.dat"
+@pytest.mark.parametrize("bench, make_folder, name, figure, other, other_margin", [
+    (loops, loops_folder, "loops_fb_oap.dat", "fb_end_pm_deg", "fb_boost_pm_deg", (3e3, 1e3, 4e6)),
+    (core_loops, core_loops_folder, "loops_buf_dm_rs0.dat", "buf0_pm_deg", "buf_pm_deg", (1000.0, 1e3, 5e6)),
+])
+def test_a_garbled_loop_fails_only_its_figure(tmp_path, bench, make_folder, name, figure, other, other_margin):
+    make_folder(tmp_path)
+    path = tmp_path / name
     path.write_text(path.read_text().replace("e+", "x+", 1))
-    figures = core_loops(tmp_path, VDD)
-    assert isinstance(figures["buf0_pm_deg"], MeasurementError)
-    assert not isinstance(figures["buf_pm_deg"], MeasurementError)
+    figures = bench(tmp_path, VDD)
+    assert isinstance(figures[figure], MeasurementError)
+    assert figures[other] == pytest.approx(exact_margin(*other_margin), abs=0.3)
 
 
 def test_core_loops_with_a_wrong_sign_loop_fails_that_figure(tmp_path):
