@@ -32,31 +32,35 @@ INN -->|      Cb (boost) | 2*I0 |           |-DN-->| X3 loads, class-A stage wit
 
 ## Results
 
-Figures from the CI run of commit 0f124f5 (`.ci/run` on a clean clone with an empty HOME, 25 Dec 2026, 19.7 minutes
-on 8 cores). fe_core is simulated from the extraction of its drawn layout (DRC and LVS clean, 56998 um2), and every
+Figures from the CI run of commit acccb04 (`.ci/run` on a clean clone with an empty HOME, 25 Dec 2026, 31.7 minutes
+on 8 cores). fe_core is simulated from the extraction of its drawn layout (DRC and LVS clean, 57776 um2), and every
 other cell from its schematic; signoff's own table calls the chain "the schematic" for that reason. Every block bench
 runs its block in the chain, or a copy fed from its own reference at the chain's operating point. Rows with mismatch
-give the range over their samples.
+give the range over their samples. Every figure assumes each thermopile as 75 kOhm in four sections with 0.25 pF to
+VSS at each joint, and gain_loss and core_buffer_pm_rs0 also drive the inputs from 0 Ohm. A source with less
+capacitance leaves the buffer loops less phase margin: with 0.4 pF in all, a 75 kOhm source leaves them 49.6 degrees
+at ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain (V/V) | 1900 to 2060 | 1974.9 | 1941.3 | 1966.9 | met |
-| gain_loss (%) | -1 to 1 | 0.031 | 0.062 | 0.062 | met |
+| gain (V/V) | 1900 to 2060 | 1974.8 | 1941.2 | 1966.8 | met |
+| gain_loss (%) | -1 to 1 | 0.029 | 0.061 | 0.061 | met |
 | offset (uV) | -25 to 25 | -1.90 | -1.91 | -1.96 | met |
-| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -8.2 to 4.4 | | | met |
-| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | -9.3 to 4.0 | -8.6 to 2.8 | met |
+| offset_mismatch, 10 samples at tt (uV) | -25 to 25 | -4.6 to 8.5 | | | met |
+| offset_mismatch_corners, 3 samples (uV) | -25 to 25 | | -5.1 to 4.4 | -4.4 to 2.6 | met |
 | noise (nV/rtHz) | 40 | 25.9 | 27.0 | 25.7 | met (stretch 25 missed) |
 | psrr (uV) | 20 | 0.23 | 0.24 | 0.23 | met |
-| psrr_mismatch, 3 samples (uV) | 20 | 0.58 to 2.65 | 1.00 to 4.84 | 0.39 to 1.54 | met |
-| linearity (%) | 1 | 0.044 | 0.007 | 0.042 | met |
+| psrr_mismatch, 3 samples (uV) | 20 | 0.95 to 2.70 | 2.04 to 5.11 | 0.68 to 1.61 | met |
+| linearity (%) | 1 | 0.044 | 0.008 | 0.042 | met |
 | supply current (uA) | 400 | 266 | | | met |
-| pm_buffer (deg) | 55 | 61.0 | 64.1 | 59.3 | met |
+| pm_buffer, thermopile models (deg) | 55 | 61.0 | 64.1 | 59.3 | met |
 | pm_main (deg) | 55 | 90.0 | 90.0 | 90.0 | met |
 | pm_cmfb (deg) | 55 | 72.7 | 78.5 | 66.8 | met |
 | pm_filter_cm (deg) | 55 | 64.5 | 64.1 | 66.1 | met |
 | boost_loop | 0.5 | 0.0028 | 0.0032 | 0.0026 | met |
 | ref_start (uA) | 0.5 | 1.95 | 1.41 | 2.61 | met |
-| core_buffer_pm, drawn core in the first stage (deg) | 55 | 61.0 | 64.1 | 59.3 | met |
+| core_buffer_pm, drawn core in the first stage, thermopile models (deg) | 55 | 61.0 | 64.1 | 59.3 | met |
+| core_buffer_pm_rs0, the same from 0 Ohm sources (deg) | 55 | 67.3 | 70.9 | 58.8 | met |
 | fe_window_low, fe_window_high (mV) | 50 | 100, 100 | 100, 100 | 75, 100 | met |
 | fe_margin at 0.85 V (mV) | 30 | 57.3 | 37.7 | 76.5 | met |
 | fcout_headroom (mV) | 50 | 102.1 | 85.9 | 64.2 | met |
@@ -67,15 +71,16 @@ give the range over their samples.
 | cm_parasitic | 0.5 | 0.37 | 0.45 | 0.46 | met |
 | main_loop_dc (dB) | 46 | 80.7 | 80.1 | 66.9 | met |
 | filter_gain (V/V) | 3.96 to 4.04 | 3.995 | 3.995 | 3.993 | met |
-| core_offset, 10 samples, 3 sigma about the mean (mV) | 2.5 | 2.28 | | | met |
+| core_offset, 10 samples, 3 sigma about the mean (mV) | 2.5 | 1.27 | | | met |
 | clkgen_hold, chain_clock (wrong edges) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | logic_bench, logic_reset, flow_route | 0 | 0, 0, 0 | | | met |
 | flow_slack (ns), flow_derate (%) | 0, 5 | 0.204, 5 | | | met |
 
-The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since
-ngspice has no periodic noise analysis. The real-number model and its row model_gain are not built yet, and they
-stand in signoff/pending with the project's other open items. doc/records/ci-times.txt holds the time of every bench
-run in that CI run (138 CPU-minutes of bench runs).
+The noise figure is an estimate from a .noise run with static choppers times the chopper folding factor, since ngspice
+has no periodic noise analysis. It is read at the first-stage output (O1P, O1N), so the filter's own noise is not in it.
+The real-number model and its row model_gain are not built yet, and they stand in signoff/pending with the project's
+other open items. doc/records/ci-times.txt holds the time of every bench run in that CI run (225 CPU-minutes of bench
+runs).
 
 ## Logic
 
@@ -150,7 +155,8 @@ The measurement tests:
 
 `.ci/run` installs what it needs, builds, runs the tests and `signoff run` on each configuration in signoff/
 (hodrel, the whole chain, and fe_core, the drawn core with its DRC, LVS and buffer loops), and prints the wall time
-of every bench run and the open items. `make crossings`, `make mismatch`, `make idle-draw` (idle on ten mismatch
+of every bench run and the open items. `make crossings`, `make loop-crossings` (both buffer loops of the drawn core
+at ff, 1.71 V, 85 C and tt, 1.89 V, 85 C, from both sources), `make mismatch`, `make idle-draw` (idle on ten mismatch
 samples at tt and ss_cold from a seed that CI does not use) and `make -j3 review` run the longer records that CI
 leaves out and write them to doc/records.
 

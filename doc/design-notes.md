@@ -1027,3 +1027,10 @@ repository), and the 75 kOhm and 0 Ohm figures are core_loops itself:
 Every source in the table keeps the loops above 55 degrees with the thermopile model's capacitance (1 pF in four
 joints). With 0.4 pF in all, the 75 kOhm source leaves the differential loop 49.6 degrees at ff_hot, as before the
 branches, and 30 kOhm leaves the common-mode loop 49.9 degrees.
+
+In the CI run of commit acccb04 every row holds at every corner, and the figures that the branches could move are
+unchanged: pm_buffer 61.0, 64.1 and 59.3 degrees, gain 1974.8, 1941.2 and 1966.8, gain_loss 0.029 to 0.061 %, noise
+25.9, 27.0 and 25.7 nV/rtHz at tt, ss_cold and ff_hot. The new devices take mismatch draws, so every mismatch sample
+changed: core_offset is 1.27 mV 3 sigma on the new draws (2.28 mV in the CI run of commit 0f124f5, and 2.40 mV in a
+stage1_static run with the branches of commit 1442723), offset_mismatch -4.6 to +8.5 uV at tt and psrr_mismatch up
+to 5.11 uV.
