@@ -325,7 +325,8 @@ proc draw_row {items x y} {
 set top fe_core
 load $top
 
-# rows from the bottom up: caps and nulling resistors, load resistors, R1, followers, n devices, buffers, p devices.
+# rows from the bottom up: caps with the nulling resistors and the common-mode damping branches, load resistors, R1,
+# followers, n devices, buffers, p devices.
 # XP and XN have mirror neighbours in every channel and never lie next to a buffer output. The empty track between
 # an input and VSS keeps the input's capacitance to ground down.
 set rows {
