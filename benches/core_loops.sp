@@ -40,7 +40,7 @@ wrdata gates.dat v(p1) v(p1b) v(p2) v(p2b)
 
 * T = (vx - ix)/(1 - vx + ix), vx for a unit injected voltage, ix for a unit injected current
 * once from the thermopile models and once from 0 ohm sources, which hold the pair gates and leave the common-mode
-* loop its highest crossing
+* loop its highest crossing; reset rebuilds the circuit, which also clears every probe's alter
 foreach source 75k 0
 alterparam rs=$source
 reset
@@ -48,8 +48,6 @@ reset
 * both loops in common mode
 alter @vbufp[acmag] = 1
 alter @vbufn[acmag] = 1
-alter @vbufn[acphase] = 0
-alter @ibufn[acphase] = 0
 ac dec 20 0.01 1g
 let vx = (v(sp) + v(sn))/2
 set pv = $curplot
@@ -84,8 +82,6 @@ let l = ({$pv}.vx - ix)/(1 - {$pv}.vx + ix)
 let lr = real(l)
 let li = imag(l)
 wrdata loops_buf_dm_rs{$source}.dat lr li
-alter @ibufp[acmag] = 0
-alter @ibufn[acmag] = 0
 end
 .endc
 .end

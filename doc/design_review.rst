@@ -6,7 +6,7 @@ row below gives a failing case that the review showed, its severity, the fix tak
 bench, make target or row that covers it. Results quoted here name the run that gave them. A second reading of the
 plan added cases 19 to 21, which were checked by simulation on the first circuit. A review of the first circuit, which
 read its netlists and ran the step bench again, found cases 11 to 18 (second table), and a review of the drawn
-core found cases 22 to 26 (third table), to which case 27 was added later.
+core found cases 22 to 26 (third table), which also holds case 27 from a later run of the buffer loops.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +200,7 @@ Review of the drawn core
 ------------------------
 
 The landing with the drawn core was read netlist by netlist once more, with single blocks simulated at the bias that
-the chain's own reference gives and the chain run at tt and at both crossings. It found cases 22 to 26. Case 27 came from a later run of the buffer
-loops from 0 Ohm sources.
+the chain's own reference gives and the chain run at tt and at both crossings. It found cases 22 to 26.
 
 .. list-table::
    :header-rows: 1
